@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# Makefile - build, simulate and test GWABS
+# ----------------------------------------------------------------------------
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+# Yosys's abc hangs on a long TMPDIR
+export TMPDIR := /tmp
+
+.PHONY: all sim test pytest signoff clean
+
+all: build/rtl/sequencer.spice build/benches/hv_saves.spice
+
+# ----------------------------------------------------------------------------
+# Sequencer netlist
+# ----------------------------------------------------------------------------
+build/rtl/sequencer.v: rtl/sequencer.sv tools/synth.ys
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -s tools/synth.ys
+
+build/rtl/sequencer.spice: build/rtl/sequencer.v tools/sequencer_spice.py
+	$(PYTHON) tools/sequencer_spice.py $< > $@.tmp
+	mv $@.tmp $@
+
+# ----------------------------------------------------------------------------
+# Save list of every 5 V device terminal, for the stress figure
+# ----------------------------------------------------------------------------
+build/benches/hv_saves.spice: $(wildcard ip/*.spice) benches/supply.sp build/rtl/sequencer.spice gwabs/measure.py
+	mkdir -p build/benches
+	grep -v hv_saves benches/supply.sp > build/benches/supply_top.sp
+	$(PYTHON) -m gwabs.measure saves build/benches/supply_top.sp > $@.tmp
+	mv $@.tmp $@
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+sim: all
+	$(SIGNOFF) sim signoff/gwabs.toml supply --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+test: all pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+* ----------------------------------------------------------------------------
+* level_shifter.spice - latching VDD-to-VOUT shifter, no static current
+* ----------------------------------------------------------------------------
+* OUT is low while IN is high, so the discharge switch is on whenever the
+* sequencer asserts dis, including power-up with VOUT only a diode below VDD.
+
+.subckt level_shifter IN OUT VOUT VDD VSS
+
+* input inverter, VDD domain
+XMIP INB IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ drives two 5 V gates only
+XMIN INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* pull-downs
+* Wide because their gates see only VDD (0.42 V of overdrive at ss_cold, 1.35 V)
+* while the cross-coupled PMOS see the full VOUT.
+XMNO OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
++ ad=3 as=6 pd=11.2 ps=22.4                                $ pulls G to 0 for discharge
+XMNX OUTB INB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2
++ ad=3 as=6 pd=11.2 ps=22.4
+
+* cross-coupled loads on VOUT
+* Long and narrow so each pull-down wins by a wide margin with VOUT at 5.4 V.
+XMPO OUT OUTB VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
++ ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMPX OUTB OUT VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
++ ad=0.252 as=0.252 pd=2.04 ps=2.04
+
+* wire loads
+CWOUT  OUT  VSS 5f                                         $ wire load, estimate: 25 um of metal1 to the discharge gate
+CWOUTB OUTB VSS 2f                                         $ wire load, estimate: 10 um of metal1
+.ends level_shifter
