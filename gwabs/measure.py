@@ -1,0 +1,517 @@
+# ----------------------------------------------------------------------------
+# measure.py - waveform figures of the supply bench
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from gwabs.raw import RawFileError, read_raw
+
+# netlist walk
+STRESS_MODELS     = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+KIT_DEVICE_PREFIX = "sky130_fd_pr__"
+GROUND            = ("0", "gnd")
+TERMINALS         = ("d", "g", "s", "b")
+TERMINAL_NAMES    = {"d": "drain", "g": "gate", "s": "source", "b": "bulk"}
+STRESS_PAIRS      = (("g", "s"), ("g", "d"), ("g", "b"), ("d", "s"))
+MAX_DEPTH         = 64
+
+# time limits
+EDGE_TOLERANCE    = 0.1e-6     # EN edge against the nominal time
+END_TOLERANCE     = 1e-12      # a point this far past the last sample is at it
+
+# supply bench
+VOUT_TARGET       = 4.9
+MEAN_START        = 2.5e-6
+MEAN_STOP         = 3.5e-6
+EXIT_DELAY        = 2.0e-6
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+class MeasureError(Exception):
+    """A figure that cannot be measured."""
+
+
+# ============================================================================
+# Numbers
+# ============================================================================
+
+def spice_number(text):
+    """Parse a SPICE number with an optional scale suffix (0.2u, 3.8e-6)."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*\s*",
+                         text.lower())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def finite(value, what):
+    """Return value, or raise when it is NaN or infinite."""
+    if not math.isfinite(value):
+        raise MeasureError(f"{what} is {value}")
+    return value
+
+
+# ============================================================================
+# Waveform primitives
+# ============================================================================
+
+def vector(vectors, name):
+    """Return one saved vector, or raise naming it."""
+    if name not in vectors:
+        raise MeasureError(f"vector {name} is not in the raw file")
+    return np.asarray(vectors[name], dtype=float)
+
+
+def crossing(time, values, level, edge, start=None):
+    """Return the first time at or after start that values cross level on edge."""
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be rise or fall, not {edge!r}")
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float) - level
+    if start is not None:
+        time, values = window(time, values, start, time[-1])
+    if edge == "fall":
+        values = -values
+    hits = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    if not len(hits):
+        where = "" if start is None else f" after {start:.6g} s"
+        raise MeasureError(f"no {edge} crossing of {level:.6g}{where}")
+    index = hits[0]
+    fraction = -values[index] / (values[index + 1] - values[index])
+    return finite(float(time[index] + fraction * (time[index + 1] - time[index])),
+                  "crossing time")
+
+
+def value_at(time, values, when):
+    """Return values linearly interpolated at one time inside the run."""
+    time = np.asarray(time, dtype=float)
+    if when < time[0] or when > time[-1] + END_TOLERANCE:
+        raise MeasureError(f"time {when:.6g} s is outside the run "
+                           f"({time[0]:.6g} to {time[-1]:.6g} s)")
+    when = min(when, time[-1])
+    return finite(float(np.interp(when, time, values)), f"value at {when:.6g} s")
+
+
+def window(time, values, start, stop):
+    """Return (time, values) from start to stop with interpolated end points."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not stop > start:
+        raise MeasureError(f"empty window {start:.6g} to {stop:.6g} s")
+    if start < time[0] or stop > time[-1] + END_TOLERANCE:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s is outside the run "
+                           f"({time[0]:.6g} to {time[-1]:.6g} s)")
+    stop = min(stop, time[-1])
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_values = np.concatenate(([np.interp(start, time, values)], values[inside],
+                                    [np.interp(stop, time, values)]))
+    return window_time, window_values
+
+
+def time_mean(time, values, start, stop):
+    """Return the time-weighted (trapezoidal) mean from start to stop."""
+    window_time, window_values = window(time, values, start, stop)
+    span = window_time[-1] - window_time[0]
+    if not span > 0:
+        raise MeasureError(f"empty window {start:.6g} to {stop:.6g} s")
+    area = np.sum(0.5 * (window_values[1:] + window_values[:-1]) * np.diff(window_time))
+    return finite(float(area / span), "mean")
+
+
+def peak_to_peak(time, values, start, stop):
+    """Return max minus min from start to stop."""
+    _, window_values = window(time, values, start, stop)
+    return finite(float(np.max(window_values) - np.min(window_values)), "peak to peak")
+
+
+def maximum(values):
+    """Return the largest sample, NaN failing."""
+    values = np.asarray(values, dtype=float)
+    if not len(values):
+        raise MeasureError("no samples")
+    return finite(float(np.max(values)), "maximum")
+
+
+# ============================================================================
+# Netlist
+# ============================================================================
+
+class Subcircuit:
+    """One .subckt: ports and its element lines."""
+
+    def __init__(self, name, ports):
+        self.name = name
+        self.ports = ports
+        self.elements = []
+
+
+class Netlist:
+    """Subcircuits, top-level elements and global nodes of a deck."""
+
+    def __init__(self):
+        self.subcircuits = {}
+        self.top = []
+        self.globals = set()
+
+
+class Device:
+    """One g5v0d10v5 device with the hierarchical nodes of d, g, s and b."""
+
+    def __init__(self, name, model, nodes):
+        self.name = name
+        self.model = model
+        self.nodes = nodes
+
+    def __repr__(self):
+        return f"Device({self.name}, {self.model}, {self.nodes})"
+
+
+def logical_lines(path, title=False):
+    """Return the lines of a SPICE file with continuations joined and comments gone."""
+    lines = []
+    with open(path) as handle:
+        if title:
+            handle.readline()
+        for raw in handle:
+            line = raw.rstrip("\n")
+            stripped = line.strip()
+            if not stripped or stripped.startswith("*"):
+                continue
+            line = re.split(r"\s[$;]|^[$;]", line)[0].rstrip()
+            if stripped.startswith("+"):
+                if lines:
+                    lines[-1] += " " + line.strip()[1:]
+                continue
+            lines.append(line.strip())
+    return lines
+
+
+def resolve_include(name, including, root):
+    """Find an .include file next to the including file, then under root."""
+    name = name.strip().strip("\"'")
+    name = os.path.expanduser(os.path.expandvars(name))
+    if os.path.isabs(name):
+        candidates = [name]
+    else:
+        candidates = [os.path.join(os.path.dirname(including), name),
+                      os.path.join(root, name)]
+    for candidate in candidates:
+        if os.path.isfile(candidate):
+            return candidate
+    raise MeasureError(f"{including}: cannot find .include {name}")
+
+
+def read_netlist(path, root="."):
+    """Read a deck and its .include files into a Netlist."""
+    netlist = Netlist()
+    seen = set()
+
+    def read(file_path, current, depth):
+        if depth > MAX_DEPTH:
+            raise MeasureError(f"{file_path}: .include nesting deeper than {MAX_DEPTH}")
+        # The first line of the deck itself is its title, never an element.
+        control = False
+        for line in logical_lines(file_path, title=depth == 0):
+            words = line.split()
+            keyword = words[0].lower()
+            if control:
+                control = keyword != ".endc"
+                continue
+            if keyword == ".control":
+                control = True
+            elif keyword in (".include", ".inc"):
+                if len(words) < 2:
+                    raise MeasureError(f"{file_path}: .include without a file")
+                target = resolve_include(line.split(None, 1)[1], file_path, root)
+                key = os.path.realpath(target)
+                if key in seen:
+                    continue
+                seen.add(key)
+                current = read(target, current, depth + 1)
+            elif keyword == ".subckt":
+                ports = []
+                for word in words[2:]:
+                    if "=" in word or word.lower() == "params:":
+                        break
+                    ports.append(word.lower())
+                current = Subcircuit(words[1].lower(), ports)
+                netlist.subcircuits[current.name] = current
+            elif keyword == ".ends":
+                current = None
+            elif keyword == ".global":
+                netlist.globals.update(word.lower() for word in words[1:])
+            elif keyword == ".end":
+                break
+            elif keyword[0] in "xm":
+                element = re.sub(r"\s*=\s*", "=", line).lower().split()
+                (current.elements if current else netlist.top).append(element)
+        return current
+
+    read(path, None, 0)
+    return netlist
+
+
+def split_instance(element):
+    """Return (nodes, subcircuit or model name) of an X or M element."""
+    words = [word for word in element[1:] if "=" not in word and word != "params:"]
+    if len(words) < 2:
+        raise MeasureError(f"element {element[0]} has no nodes")
+    return words[:-1], words[-1]
+
+
+def find_devices(netlist):
+    """Return every g5v0d10v5 device reached from the top-level instances."""
+    devices = []
+
+    def node_name(node, prefix, ports):
+        if node in GROUND:
+            return "0"
+        if node in ports:
+            return ports[node]
+        if node in netlist.globals:
+            return node
+        return prefix + node
+
+    def walk(elements, prefix, ports, depth):
+        if depth > MAX_DEPTH:
+            raise MeasureError(f"{prefix}: subcircuit nesting deeper than {MAX_DEPTH}")
+        for element in elements:
+            name = prefix + element[0]
+            nodes, model = split_instance(element)
+            nodes = [node_name(node, prefix, ports) for node in nodes]
+            if model in STRESS_MODELS:
+                if len(nodes) != 4:
+                    raise MeasureError(f"{name}: {model} needs 4 nodes, has {len(nodes)}")
+                devices.append(Device(name, model, dict(zip(TERMINALS, nodes))))
+                continue
+            if element[0].startswith("m") or model.startswith(KIT_DEVICE_PREFIX):
+                continue
+            if model not in netlist.subcircuits:
+                raise MeasureError(f"{name}: subcircuit {model} is not defined")
+            subcircuit = netlist.subcircuits[model]
+            if len(nodes) != len(subcircuit.ports):
+                raise MeasureError(f"{name}: {model} has {len(subcircuit.ports)} ports, "
+                                   f"instance connects {len(nodes)}")
+            walk(subcircuit.elements, name + ".", dict(zip(subcircuit.ports, nodes)),
+                 depth + 1)
+
+    walk(netlist.top, "", {}, 0)
+    return devices
+
+
+def save_lines(devices):
+    """Return the .save lines for every non-ground terminal node of devices."""
+    nodes = []
+    for device in devices:
+        for terminal in TERMINALS:
+            node = device.nodes[terminal]
+            if node != "0" and node not in nodes:
+                nodes.append(node)
+    return [f".save v({node})" for node in nodes]
+
+
+# ============================================================================
+# Stress
+# ============================================================================
+
+def terminal_voltage(vectors, device, terminal):
+    """Return the waveform at one device terminal, ground as zero."""
+    node = device.nodes[terminal]
+    if node == "0":
+        return np.zeros(len(vectors["time"]))
+    name = f"v({node})"
+    if name not in vectors:
+        raise MeasureError(f"{device.name}: {TERMINAL_NAMES[terminal]} node {node} "
+                           f"has no saved vector {name}")
+    return np.asarray(vectors[name], dtype=float)
+
+
+def device_stress(vectors, device):
+    """Return (largest terminal voltage, pair) of one device over the run."""
+    voltages = {terminal: terminal_voltage(vectors, device, terminal)
+                for terminal in TERMINALS}
+    worst, worst_pair = -1.0, None
+    for first, second in STRESS_PAIRS:
+        value = maximum(np.abs(voltages[first] - voltages[second]))
+        if value > worst:
+            worst, worst_pair = value, f"v{first}{second}"
+    return worst, worst_pair
+
+
+def worst_stress(vectors, devices):
+    """Return (value, device, pair) of the most stressed device."""
+    if not devices:
+        raise MeasureError("no g5v0d10v5 device in the netlist")
+    worst = None
+    for device in devices:
+        value, pair = device_stress(vectors, device)
+        if worst is None or value > worst[0]:
+            worst = (value, device, pair)
+    return worst
+
+
+# ============================================================================
+# Supply bench
+# ============================================================================
+
+def enable_edge(vectors, nominal, edge):
+    """Return the EN crossing of VDD/2 on edge within tolerance of nominal."""
+    time = vector(vectors, "time")
+    difference = vector(vectors, "v(en)") - 0.5 * vector(vectors, "v(vdd)")
+    start = max(time[0], nominal - EDGE_TOLERANCE)
+    found = crossing(time, difference, 0.0, edge, start=start)
+    if found > nominal + EDGE_TOLERANCE:
+        raise MeasureError(f"EN {edge} edge at {found:.6g} s, expected near {nominal:.6g} s")
+    return found
+
+
+def rise_time(vectors, enable):
+    """Return the time from the EN rising edge to VOUT first reaching 4.9 V, s."""
+    time = vector(vectors, "time")
+    start = enable_edge(vectors, enable, "rise")
+    return crossing(time, vector(vectors, "v(vout)"), VOUT_TARGET, "rise", start=start) - start
+
+
+def regulation_window(vectors, enable):
+    """Return the (start, stop) of the regulation window after the EN rising edge."""
+    start = enable_edge(vectors, enable, "rise")
+    return start + MEAN_START, start + MEAN_STOP
+
+
+def supply_current(vectors):
+    """Return the current drawn from the VDD source, positive when drawn."""
+    return -vector(vectors, "i(vsupply)")
+
+
+def exit_error(vectors, disable):
+    """Return abs(VOUT - VDD) at the nominal disable time plus 2 us."""
+    enable_edge(vectors, disable, "fall")
+    time = vector(vectors, "time")
+    when = disable + EXIT_DELAY
+    return abs(value_at(time, vector(vectors, "v(vout)"), when)
+               - value_at(time, vector(vectors, "v(vdd)"), when))
+
+
+def supply_figures(vectors, devices, enable, disable):
+    """Return [(figure, value or MeasureError)] of the supply bench."""
+    time = vectors.get("time")
+
+    def regulation(function, name, scale):
+        start, stop = regulation_window(vectors, enable)
+        return scale * function(time, vector(vectors, name), start, stop)
+
+    steps = [
+        ("t_rise_us",   lambda: 1e6 * rise_time(vectors, enable)),
+        ("vout_mean_v", lambda: regulation(time_mean, "v(vout)", 1.0)),
+        ("ripple_mv",   lambda: regulation(peak_to_peak, "v(vout)", 1e3)),
+        ("stress_v",    lambda: worst_stress(vectors, devices)[0]),
+        ("exit_dv_v",   lambda: exit_error(vectors, disable)),
+        ("iavg_ua",     lambda: 1e6 * time_mean(time, supply_current(vectors),
+                                                *regulation_window(vectors, enable))),
+        ("vout_peak_v", lambda: maximum(vector(vectors, "v(vout)"))),
+    ]
+    figures = []
+    for name, step in steps:
+        try:
+            if time is None:
+                raise MeasureError("raw file has no time vector")
+            figures.append((name, finite(step(), name)))
+        except MeasureError as error:
+            figures.append((name, error))
+    return figures
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+def signoff_path(name):
+    """Return a file under $SIGNOFF_DIR, or raise when it is not set."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError(f"SIGNOFF_DIR is not set, cannot find {name}")
+    return os.path.join(folder, name)
+
+
+def run_supply(arguments):
+    """Print the supply figures; return the exit status."""
+    try:
+        raw_path = arguments.raw or signoff_path("supply.raw")
+        deck_path = arguments.deck or signoff_path("run.sp")
+        vectors = read_raw(raw_path)
+    except (OSError, RawFileError, MeasureError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+
+    try:
+        devices = find_devices(read_netlist(deck_path, root=arguments.root))
+    except (OSError, MeasureError) as error:
+        devices = []
+        netlist_error = MeasureError(f"netlist: {error}")
+    else:
+        netlist_error = None
+
+    status = 0
+    for name, value in supply_figures(vectors, devices, arguments.enable, arguments.disable):
+        if name == "stress_v" and netlist_error:
+            value = netlist_error
+        if isinstance(value, MeasureError):
+            print(f"measure: {name} failed: {value}", file=sys.stderr)
+            status = 1
+        else:
+            print(f"{name} = {value:.6g}")
+    return status
+
+
+def run_saves(arguments):
+    """Print the .save lines of every g5v0d10v5 terminal; return the exit status."""
+    try:
+        devices = find_devices(read_netlist(arguments.deck, root=arguments.root))
+    except (OSError, MeasureError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    if not devices:
+        print(f"measure: no g5v0d10v5 device reached from {arguments.deck}", file=sys.stderr)
+        return 1
+    print(f"* Generated by python3 -m gwabs.measure saves {arguments.deck}")
+    print(f"* {len(devices)} g5v0d10v5 devices")
+    for line in save_lines(devices):
+        print(line)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gwabs.measure",
+                                     description="Waveform figures of the GWABS benches.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    supply = commands.add_parser("supply", help="figures of the supply bench")
+    supply.add_argument("--enable", type=spice_number, default=0.2e-6,
+                        help="nominal EN rising edge (default 0.2u)")
+    supply.add_argument("--disable", type=spice_number, default=3.8e-6,
+                        help="nominal EN falling edge (default 3.8u)")
+    supply.add_argument("--raw", help="raw file (default $SIGNOFF_DIR/supply.raw)")
+    supply.add_argument("--deck", help="simulated deck (default $SIGNOFF_DIR/run.sp)")
+    supply.add_argument("--root", default=".", help="project root for .include")
+
+    saves = commands.add_parser("saves", help=".save lines for g5v0d10v5 terminals")
+    saves.add_argument("deck")
+    saves.add_argument("--root", default=".", help="project root for .include")
+
+    arguments = parser.parse_args(argv)
+    if arguments.command == "supply":
+        return run_supply(arguments)
+    return run_saves(arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
