@@ -387,11 +387,18 @@ def test_cli_truncated_raw_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_saves_lists_every_terminal(tmp_path):
-    deck = write_netlist(tmp_path, DECK.replace(".include cells.spice",
-                                                ".include cells.spice\n.include saves.spice"))
+    deck = write_netlist(tmp_path, DECK)
     result = subprocess.run([sys.executable, "-m", "gwabs.measure", "saves", str(deck)],
                             cwd=ROOT, capture_output=True, text=True, check=False)
     assert result.returncode == 0, result.stderr
     lines = [line for line in result.stdout.splitlines() if not line.startswith("*")]
     assert lines == [".save v(xtop.na)", ".save v(en)", ".save v(vdd)", ".save v(vout)"]
+
+
+def test_saves_fails_on_missing_include(tmp_path):
+    deck = write_netlist(tmp_path, DECK.replace(".include cells.spice",
+                                                ".include cells.spice\n.include saves.spice"))
+    result = subprocess.run([sys.executable, "-m", "gwabs.measure", "saves", str(deck)],
+                            cwd=ROOT, capture_output=True, text=True, check=False)
+    assert result.returncode != 0 and not result.stdout
     assert "saves.spice" in result.stderr
