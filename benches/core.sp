@@ -1,0 +1,97 @@
+core bench: four-stage pump core into a held VOUT
+* ----------------------------------------------------------------------------
+* core.sp - pump core from VDD into a held VOUT
+* ----------------------------------------------------------------------------
+.include ip/pump_core.spice
+
+.param tper  = '1/fclk'
+.param thalf = '0.5/fclk'
+.param t0    = 2n
+.param tedge = 0.3n
+.param ncyc  = 60
+.param navg  = 20
+.param tstop = 't0 + ncyc*tper'
+.param tavg  = 't0 + (ncyc-navg)*tper'
+.param vhold = 5.0
+.param vstep = '(vhold - vdd)/4'
+
+* supplies and held output
+* The phase buffers have their own supply, so ivdd_ua is the core alone.
+VSUP  VSUP  0    {vdd}
+RSUP  VSUP  VDD  0.5
+VBUF  VBUF  0    {vdd}
+VSS   VSS   0    0
+VOUT  VOUT  0    {vhold}
+
+* ----------------------------------------------------------------------------
+* Phases
+* ----------------------------------------------------------------------------
+* Rest-to-first-half order at t0, second half at t0 + T/2.
+VP0  P0  0  pulse({vdd} 0 {t0}      {tedge} {tedge} {thalf+4.5n-tedge} {tper})
+VP1  P1  0  pulse({vdd} 0 {t0+0.5n} {tedge} {tedge} {thalf+1.0n-tedge} {tper})
+VP2  P2  0  pulse(0 {vdd} {t0+1.5n} {tedge} {tedge} {thalf-1.0n-tedge} {tper})
+VP3  P3  0  pulse(0 {vdd} {t0+4.5n} {tedge} {tedge} {thalf-4.5n-tedge} {tper})
+
+XB0  P0 VSS VSS VBUF VBUF PH0 sky130_fd_sc_hd__buf_8
+XB1  P1 VSS VSS VBUF VBUF PH1 sky130_fd_sc_hd__buf_8
+XB2  P2 VSS VSS VBUF VBUF PH2 sky130_fd_sc_hd__buf_8
+XB3  P3 VSS VSS VBUF VBUF PH3 sky130_fd_sc_hd__buf_8
+
+CWPH0  PH0  VSS 40f    $ wire load, estimate: 200 um of metal2 along four stages
+CWPH1  PH1  VSS 40f    $ wire load, estimate: 200 um of metal2 along four stages
+CWPH2  PH2  VSS 40f    $ wire load, estimate: 200 um of metal2 along four stages
+CWPH3  PH3  VSS 40f    $ wire load, estimate: 200 um of metal2 along four stages
+
+* ----------------------------------------------------------------------------
+* Core
+* ----------------------------------------------------------------------------
+XCORE VDD VOUT PH0 PH1 PH2 PH3 VSS pump_core
+
+* Start near the operating point: side A precharged, side B boosted.
+.ic v(xcore.v1)={vdd+vstep} v(xcore.v2)={vdd+2*vstep} v(xcore.v3)={vdd+3*vstep}
++ v(xcore.xstage1.a)={vdd}         v(xcore.xstage1.b)={vdd+vstep+0.1}
++ v(xcore.xstage2.a)={vdd+vstep}   v(xcore.xstage2.b)={vdd+2*vstep+0.1}
++ v(xcore.xstage3.a)={vdd+2*vstep} v(xcore.xstage3.b)={vdd+3*vstep+0.1}
++ v(xcore.xstage4.a)={vdd+3*vstep} v(xcore.xstage4.b)={vhold+0.1}
++ v(xcore.xstage1.ga)={2*vdd}         v(xcore.xstage1.gb)={vdd}
++ v(xcore.xstage2.ga)={2*vdd+vstep}   v(xcore.xstage2.gb)={vdd+vstep}
++ v(xcore.xstage3.ga)={2*vdd+2*vstep} v(xcore.xstage3.gb)={vdd+2*vstep}
++ v(xcore.xstage4.ga)={2*vdd+3*vstep} v(xcore.xstage4.gb)={vdd+3*vstep}
+.save i(vout) i(vsup) v(xcore.v1) v(xcore.v2) v(xcore.v3)
+.tran 50p {tstop}
+
+.csparam tavg  = {tavg}
+.csparam tstop = {tstop}
+
+* ----------------------------------------------------------------------------
+* Runs at 5.0, 4.0 and 5.5 V
+* ----------------------------------------------------------------------------
+* Measured here and not with .meas, which would print the same names again
+* after every run.
+.control
+run
+meas tran iout_avg avg i(vout) from=$&tavg to=$&tstop
+meas tran isup_avg avg i(vsup) from=$&tavg to=$&tstop
+meas tran v1_v     avg v(xcore.v1) from=$&tavg to=$&tstop
+meas tran v2_v     avg v(xcore.v2) from=$&tavg to=$&tstop
+meas tran v3_v     avg v(xcore.v3) from=$&tavg to=$&tstop
+let iout_ua = iout_avg*1e6
+let ivdd_ua = -isup_avg*1e6
+print iout_ua ivdd_ua
+
+alterparam vhold=4.0
+reset
+run
+meas tran iout_4v0 avg i(vout) from=$&tavg to=$&tstop
+let iout_4v0_ua = iout_4v0*1e6
+print iout_4v0_ua
+
+alterparam vhold=5.5
+reset
+run
+meas tran iout_5v5 avg i(vout) from=$&tavg to=$&tstop
+let iout_5v5_ua = iout_5v5*1e6
+print iout_5v5_ua
+.endc
+
+.end
