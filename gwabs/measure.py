@@ -14,6 +14,7 @@ from gwabs.raw import RawFileError, read_raw
 
 # netlist walk
 STRESS_MODELS     = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+KIT_LOGIC_PREFIX = "sky130_fd_sc_hd__"
 KIT_DEVICE_PREFIX = "sky130_fd_pr__"
 GROUND            = ("0", "gnd")
 TERMINALS         = ("d", "g", "s", "b")
@@ -296,6 +297,10 @@ def find_devices(netlist):
             if element[0].startswith("m") or model.startswith(KIT_DEVICE_PREFIX):
                 continue
             if model not in netlist.subcircuits:
+                # Kit logic cells hold 1.8 V devices only, so a deck that
+                # leaves them to the kit's own netlist loses no 5 V device.
+                if model.startswith(KIT_LOGIC_PREFIX):
+                    continue
                 raise MeasureError(f"{name}: subcircuit {model} is not defined")
             subcircuit = netlist.subcircuits[model]
             if len(nodes) != len(subcircuit.ports):
