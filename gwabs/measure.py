@@ -36,6 +36,10 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
+class NotReached(Exception):
+    """The circuit never did what a figure measures, such as VOUT never reaching 4.9 V."""
+
+
 class MeasureError(Exception):
     """A figure that cannot be measured."""
 
@@ -383,7 +387,10 @@ def rise_time(vectors, enable):
     """Return the time from the EN rising edge to VOUT first reaching 4.9 V, s."""
     time = vector(vectors, "time")
     start = enable_edge(vectors, enable, "rise")
-    return crossing(time, vector(vectors, "v(vout)"), VOUT_TARGET, "rise", start=start) - start
+    try:
+        return crossing(time, vector(vectors, "v(vout)"), VOUT_TARGET, "rise", start=start) - start
+    except MeasureError as error:
+        raise NotReached(f"VOUT never reached {VOUT_TARGET:g} V: {error}") from None
 
 
 def regulation_window(vectors, enable):
@@ -430,7 +437,7 @@ def supply_figures(vectors, devices, enable, disable):
             if time is None:
                 raise MeasureError("raw file has no time vector")
             figures.append((name, finite(step(), name)))
-        except MeasureError as error:
+        except (MeasureError, NotReached) as error:
             figures.append((name, error))
     return figures
 
@@ -469,7 +476,10 @@ def run_supply(arguments):
     for name, value in supply_figures(vectors, devices, arguments.enable, arguments.disable):
         if name == "stress_v" and netlist_error:
             value = netlist_error
-        if isinstance(value, MeasureError):
+        if isinstance(value, NotReached):
+            # Left out, so that a row that needs it fails as a miss.
+            print(f"measure: {name} not printed: {value}", file=sys.stderr)
+        elif isinstance(value, MeasureError):
             print(f"measure: {name} failed: {value}", file=sys.stderr)
             status = 1
         else:

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from gwabs import measure
-from gwabs.measure import MeasureError
+from gwabs.measure import MeasureError, NotReached
 from gwabs.raw import write_raw
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -200,7 +200,7 @@ def test_exit_error_outside_run_fails():
 def test_no_crossing_and_no_enable_fail():
     vectors = supply_vectors()
     vectors["v(vout)"] = np.minimum(vectors["v(vout)"], 4.5)
-    assert isinstance(figures(vectors)["t_rise_us"], MeasureError)
+    assert isinstance(figures(vectors)["t_rise_us"], NotReached)
 
     vectors = supply_vectors()
     vectors["v(en)"] = np.zeros_like(vectors["time"])
@@ -351,12 +351,12 @@ def test_cli_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert printed["iavg_ua"] == pytest.approx(20.0)
 
 
-def test_cli_failed_figure_is_not_printed(tmp_path, monkeypatch, capsys):
+def test_cli_unreached_figure_is_not_printed(tmp_path, monkeypatch, capsys):
     vectors = supply_vectors()
     vectors["v(vout)"] = np.minimum(vectors["v(vout)"], 4.5)
     folder = bench_folder(tmp_path, vectors)
     status, printed, error = run_main(monkeypatch, capsys, folder)
-    assert status != 0
+    assert status == 0
     assert "t_rise_us" not in printed
     assert "t_rise_us" in error
     assert printed["vout_peak_v"] == pytest.approx(4.5)
