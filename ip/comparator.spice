@@ -1,0 +1,60 @@
+* ----------------------------------------------------------------------------
+* comparator.spice - StrongARM comparator with resolved outputs
+* ----------------------------------------------------------------------------
+.subckt comparator INP INN CLK BELOW ABOVE VDD VSS
+
+* ----------------------------------------------------------------------------
+* StrongARM latch
+* ----------------------------------------------------------------------------
+* XP falls when INP > INN, XN falls when INP < INN. Both are precharged to VDD
+* while CLK is low.
+
+* tail
+XMT   TAIL CLK  VSS  VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ sets the integration current
+
+* input pair
+XM1   DP   INP  TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um^2, 1.9 mV Vth sigma for the pair
+XM2   DN   INN  TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um^2, 1.9 mV Vth sigma for the pair
+
+* cross-coupled latch
+XM3   XP   XN   DP   VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ minimum length, regeneration tau 0.3 ns at ss_cold
+XM4   XN   XP   DN   VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM5   XP   XN   VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ l=0.3 gave 1.2 ns tau and 3 ns decisions
+XM6   XN   XP   VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* precharge
+* DP and DN are precharged as well, so no charge is carried from one decision
+* to the next.
+XM7   XP   CLK  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, precharge has the whole CLK-low half
+XM8   XN   CLK  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM9   DP   CLK  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM10  DN   CLK  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ----------------------------------------------------------------------------
+* Outputs
+* ----------------------------------------------------------------------------
+* XP and XN carry identical loads (one inverter, one NAND input), to avoid a
+* systematic offset. BELOW needs XP high and XN low together, so it stays low
+* while the latch is undecided and both nodes sag together.
+XIP   XP    VSS VSS VDD VDD XPB sky130_fd_sc_hd__inv_1
+XIN   XN    VSS VSS VDD VDD XNB sky130_fd_sc_hd__inv_1
+XBL   XPB   XNB VSS VSS VDD VDD BELOW sky130_fd_sc_hd__and2b_1
+
+* set-reset latch, set by XP low and cleared by XN low
+* The latch hangs behind a second inverter on each side. A NAND input
+* straight on XP or XN loads it by an amount that depends on the latch state,
+* which showed up as 3 mV of hysteresis.
+XIPS  XPB   VSS VSS VDD VDD XPS sky130_fd_sc_hd__inv_1
+XINS  XNB   VSS VSS VDD VDD XNS sky130_fd_sc_hd__inv_1
+XSA   XPS   QB    VSS VSS VDD VDD ABOVE sky130_fd_sc_hd__nand2_1
+XSB   XNS   ABOVE VSS VSS VDD VDD QB    sky130_fd_sc_hd__nand2_1
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+Cw_xp   XP   VSS 2f   $ wire load, estimate: 20 um of metal1
+Cw_xn   XN   VSS 2f   $ wire load, estimate: 20 um of metal1
+Cw_dp   DP   VSS 1f   $ wire load, estimate: 10 um of metal1
+Cw_dn   DN   VSS 1f   $ wire load, estimate: 10 um of metal1
+Cw_tail TAIL VSS 1f   $ wire load, estimate: 10 um of metal1
+.ends comparator
