@@ -37,14 +37,15 @@ mismatch runs. In `trip` at ss_cold without mismatch the trip is 4.9974 V, or
 
 ## 4. Divider
 
-The string has 20 units of res_high_po w=0.69 l=423 (about 200 kOhm each,
-4.0 MOhm total, 4.55 MOhm at res high), 16 above TAP and 4 below, each unit
-its own instance with its body on VSS. From the model's matching constants
-the unit sigma is 0.12 % and the ratio sigma 0.054 %. Five equal
-cap_mim_m3_1 units of 16 x 16 um (0.51 pF) sit one across the top and four
-across the bottom, with the plate parasitics kept off TAP. With the ss_cold
-models, a 50 mV step on VOUT with a 1 ns edge moves TAP by 9.78 mV within 2 ns
-(ideal 10 mV).
+The string has 20 units of res_high_po w=0.35 l=108 (about 100 kOhm each,
+2.0 MOhm total), 16 above TAP and 4 below, each unit its own instance with
+its body on VSS. From the model's matching constants the unit sigma is
+0.34 % and the ratio sigma about 0.15 %. Four cap_mim_m3_1 units of
+16 x 16 um (0.51 pF) sit across the bottom and one 16 x 17.2 um unit across
+the top, with the plate parasitics kept off TAP. The top unit is longer to
+cover about 150 fF of comparator input, string and wire on TAP. The first
+cut (w=0.69 l=423, five equal caps) lagged in the whole supply, as
+`divider_tap_lag.md` records.
 
 ## 5. Clock generator
 
