@@ -27,6 +27,8 @@ Cload  vhold 0 {cload}
 .meas tran rise_t   trig v(in_buf) val={vdd/2} fall=1 targ v(gflip) val=5.0   rise=1
 .meas tran fall_ns  param='fall_t*1e9'
 .meas tran rise_ns  param='rise_t*1e9'
+.meas tran outb_min_v min v(xflip.outb)
+.meas tran out_min_v  min v(gflip)
 .meas tran vhold_v  find v(vhold) at=390n
 .meas tran hold_drop_v param='vdd-vhold_v'
 .end

@@ -48,7 +48,8 @@ Cload  vout 0 {cload}
 
 .control
 set filetype=binary
-tran 0.1n 5.8u
+tran 0.5n 5.8u
 write supply.raw
+rusage time
 .endc
 .end

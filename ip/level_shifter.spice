@@ -7,10 +7,13 @@
 .subckt level_shifter IN OUT VOUT VDD VSS
 
 * input inverter, VDD domain
+* The long NMOS keeps XMNX on while OUT falls from VOUT. Otherwise OUT's edge
+* couples through the PMOS gate capacitance into a floating OUTB, which then
+* dips to -0.7 V and puts VOUT + 0.7 V across XMPX.
 XMIP INB IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ drives two 5 V gates only
-XMIN INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIN INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                        $ slow fall, see below
 
 * pull-downs
 * Wide because their gates see only VDD (0.42 V of overdrive at ss_cold, 1.35 V)
