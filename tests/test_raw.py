@@ -4,6 +4,8 @@
 
 import math
 import os
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -11,8 +13,21 @@ import pytest
 from gwabs.raw import RawFileError, read_plots, read_raw, write_raw
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-RC_BINARY = os.path.join(CASES, "rc_step.raw")
-RC_ASCII = os.path.join(CASES, "rc_step_ascii.raw")
+
+
+@pytest.fixture(scope="module")
+def rc_runs(tmp_path_factory):
+    """Binary and ascii raw files of tests/cases/rc_step.sp, written by ngspice here."""
+    folder = tmp_path_factory.mktemp("rc_step")
+    shutil.copy(os.path.join(CASES, "rc_step.sp"), folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    paths = {}
+    for kind, extra in (("binary", {}), ("ascii", {"SPICE_ASCIIRAWFILE": "1"})):
+        paths[kind] = folder / f"rc_step_{kind}.raw"
+        subprocess.run(["ngspice", "-b", "-r", paths[kind].name, "rc_step.sp"], cwd=folder,
+                       env=os.environ | {"SPICE_USERINIT_DIR": str(folder)} | extra,
+                       capture_output=True, check=True)
+    return paths
 
 
 def synthetic(points=5):
@@ -24,8 +39,8 @@ def synthetic(points=5):
 # Real ngspice output
 # ============================================================================
 
-def test_rc_binary_names_and_values():
-    vectors = read_raw(RC_BINARY)
+def test_rc_binary_names_and_values(rc_runs):
+    vectors = read_raw(rc_runs["binary"])
     assert list(vectors) == ["time", "v(in)", "v(out)", "i(vsupply)"]
     assert len(vectors["time"]) == 70
     assert vectors["time"][-1] == pytest.approx(5e-6)
@@ -38,9 +53,9 @@ def test_rc_binary_names_and_values():
     assert vectors["i(vsupply)"][-1] == pytest.approx(-drawn, rel=1e-6)
 
 
-def test_rc_ascii_matches_binary():
-    binary = read_raw(RC_BINARY)
-    ascii = read_raw(RC_ASCII)
+def test_rc_ascii_matches_binary(rc_runs):
+    binary = read_raw(rc_runs["binary"])
+    ascii = read_raw(rc_runs["ascii"])
     assert list(ascii) == list(binary)
     for name in binary:
         np.testing.assert_allclose(ascii[name], binary[name], rtol=1e-12, atol=1e-20)
@@ -91,16 +106,16 @@ def test_empty_file(tmp_path):
 
 
 @pytest.mark.parametrize("cut", [1, 8, 100])
-def test_truncated_binary(tmp_path, cut):
+def test_truncated_binary(tmp_path, cut, rc_runs):
     path = tmp_path / "cut.raw"
-    path.write_bytes(open(RC_BINARY, "rb").read()[:-cut])
+    path.write_bytes(open(rc_runs["binary"], "rb").read()[:-cut])
     with pytest.raises(RawFileError, match="truncated"):
         read_raw(path)
 
 
-def test_truncated_ascii(tmp_path):
+def test_truncated_ascii(tmp_path, rc_runs):
     path = tmp_path / "cut.raw"
-    lines = open(RC_ASCII, "rb").read().splitlines(keepends=True)
+    lines = open(rc_runs["ascii"], "rb").read().splitlines(keepends=True)
     path.write_bytes(b"".join(lines[:-2]))
     with pytest.raises(RawFileError):
         read_raw(path)
@@ -125,8 +140,8 @@ def test_point_count_disagrees(tmp_path, binary, declared):
     (b"Plotname: Transient Analysis", b"Plotname: Operating Point"),
     (b"Title:", b"\xff\xfe:"),
 ])
-def test_garbled_header(tmp_path, old, new):
-    data = open(RC_BINARY, "rb").read()
+def test_garbled_header(tmp_path, old, new, rc_runs):
+    data = open(rc_runs["binary"], "rb").read()
     assert old in data
     path = tmp_path / "garbled.raw"
     path.write_bytes(data.replace(old, new, 1))
@@ -134,8 +149,8 @@ def test_garbled_header(tmp_path, old, new):
         read_raw(path)
 
 
-def test_garbled_ascii_value(tmp_path):
-    data = open(RC_ASCII, "rb").read()
+def test_garbled_ascii_value(tmp_path, rc_runs):
+    data = open(rc_runs["ascii"], "rb").read()
     path = tmp_path / "garbled.raw"
     path.write_bytes(data.replace(b"5.000000000000000e-06", b"5.0000000000000x0e-06", 1))
     with pytest.raises(RawFileError):

@@ -1,9 +1,7 @@
 * rc_step.sp - RC step response for the raw reader tests
 * ----------------------------------------------------------------------------
-* rc_step.raw and rc_step_ascii.raw were written from this deck with
-*   ngspice -b -r rc_step.raw rc_step.sp
-*   SPICE_ASCIIRAWFILE=1 ngspice -b -r rc_step_ascii.raw rc_step.sp
-* with num_threads=1 in .spiceinit (ngspice 45).
+* tests/test_raw.py runs this deck in a temporary folder, once binary and
+* once with SPICE_ASCIIRAWFILE=1, and reads the raw files it writes.
 
 vsupply in 0 pwl(0 0 1u 0 1.01u 1)
 r1      in out 1k
