@@ -63,7 +63,7 @@ it and stands in ``signoff/pending`` until then.
      - CI time: ten whole-supply runs, faults aimed at supply rows and a slow trip ramp exceed
        30 minutes.
      - Enable at 0.2 us, faults aimed at short benches, trip by bisection with alterparam.
-     - CPU time of one tt supply run, recorded in ``doc/notes/supply_run_time.rst``.
+     - CPU time of one tt supply run, recorded in ``doc/notes/supply_run_time.md``.
    * - R8
      - moderate
      - Metal2 under a pump cap adds 4.3% of bottom-plate capacitance against a 3% budget.

@@ -47,9 +47,32 @@ Each block is one SPICE subcircuit under `ip/`. The sequencer is SystemVerilog, 
 | sequencer | rtl/sequencer.sv | clk rst_n en above run dis ready |
 | gwabs (top) | ip/gwabs.spice | VDD VSS VOUT CLK VREF EN RST_N READY |
 
+The pump core is the block that will be drawn. Once it is, the supply and model benches must
+simulate the core netlist extracted in the same run at every corner, and fail when that netlist
+is missing, because the specification holds mean VOUT with the extracted core in place.
+
 ## 3. Results
 
-RESULTS_TABLE
+The figures below come from the schematic (no layout is drawn yet), in the CI run of
+`signoff run signoff/gwabs.toml` on 2026-12-22. Each is the worst over the corners and supplies
+that the row names, with the point where it occurred.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| vout_typical | 4.85 to 5.15 V | 5.000 V | tt, 1.5 V | met |
+| vout_mean | 4.85 to 5.15 V | 4.383 V | ss_cold, 1.35 V | missed (4.975 to 5.038 V elsewhere) |
+| rise_time | at most 2.5 us | not reached | ss_cold, 1.35 V | missed (2.37 us worst elsewhere, ss_hot, 1.35 V) |
+| trip_mismatch | within 100 mV | -34.0 mV | ss_cold, 30 samples | met |
+| ripple | at most 250 mV | 241 mV | ff_cold, 1.65 V | met |
+| device_stress | at most 5.5 V | 5.17 V | ff_cold, 1.65 V | met |
+| exit | at most 0.2 V | 0.013 V | ss_cold, 1.35 V | met |
+| supply_current | at most 180 uA | 118 uA | tt, 1.5 V | met |
+| startup | at most 0.2 V | 0.013 V | ss_cold | met |
+| low_supply (stretch) | at least 4.9 V | 4.42 V | tt, 1.2 V | missed |
+| model_agreement, logic, flow | | | | not built yet |
+
+The miss at ss_cold is the threshold limit of the transfer PMOS found in the plan review (R1),
+recorded in `doc/notes/pump_ss_cold_rise.md`. Every open item is in `signoff/pending`.
 
 ## 4. Use
 
