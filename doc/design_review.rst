@@ -5,10 +5,10 @@ GWABS plan review results
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan.
-Each finding below names its failing case, the fix taken into the plan, and the bench or row that
-covers it. A second reading of the plan added S1. "Not yet covered" names the part that will cover
-it and stands in ``signoff/pending`` until then.
+The table below lists the faults found in the plan before design work, each with its failing
+case, the fix taken into the plan, and the bench or row that covers it. R1 to R9 come from the
+first review and S1 from a second reading of the plan. "Not yet covered" names the part that will
+cover a finding, and that part stands in ``signoff/pending`` until it is built.
 
 .. list-table::
    :header-rows: 1
