@@ -6,9 +6,12 @@
 * ----------------------------------------------------------------------------
 * Resistor string
 * ----------------------------------------------------------------------------
-* 20 equal units of res_high_po, w=0.35 l=108, about 200 kOhm each (4.0 MOhm
-* total, 1.25 uA at 5.0 V). Each unit has w*l = 292 um^2, so the body mismatch
-* is 0.12 % per unit and the ratio sigma is about 0.05 %.
+* 20 equal units of res_high_po, w=0.35 l=108, about 100 kOhm each (2.0 MOhm
+* total, 2.5 uA at 5.0 V). The narrow, short units keep the string's own
+* distributed capacitance small: at w=0.69 and 4 MOhm the tap lagged VOUT by
+* 70 mV during the rise and settled with a 1 us tail. Each unit has
+* w*l = 38 um^2, so the body mismatch is 0.34 % per unit and the ratio sigma
+* is about 0.15 %.
 
 * top, 16 units
 XRT1   VOUT  NT1   VSS sky130_fd_pr__res_high_po w=0.35 l=108

@@ -13,7 +13,7 @@
 XMIP INB IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ drives two 5 V gates only
 XMIN INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42                        $ slow fall, see below
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                        $ slow fall, see above
 
 * pull-downs
 * Wide because their gates see only VDD (0.42 V of overdrive at ss_cold, 1.35 V)
