@@ -417,19 +417,19 @@ def supply_figures(vectors, devices, enable, disable):
     """Return [(figure, value or MeasureError)] of the supply bench."""
     time = vectors.get("time")
 
-    def regulation(function, name, scale):
+    def regulation(function, values, scale):
         start, stop = regulation_window(vectors, enable)
-        return scale * function(time, vector(vectors, name), start, stop)
+        return scale * function(time, values(), start, stop)
 
+    vout = lambda: vector(vectors, "v(vout)")
     steps = [
         ("t_rise_us",   lambda: 1e6 * rise_time(vectors, enable)),
-        ("vout_mean_v", lambda: regulation(time_mean, "v(vout)", 1.0)),
-        ("ripple_mv",   lambda: regulation(peak_to_peak, "v(vout)", 1e3)),
+        ("vout_mean_v", lambda: regulation(time_mean, vout, 1.0)),
+        ("ripple_mv",   lambda: regulation(peak_to_peak, vout, 1e3)),
         ("stress_v",    lambda: worst_stress(vectors, devices)[0]),
         ("exit_dv_v",   lambda: exit_error(vectors, disable)),
-        ("iavg_ua",     lambda: 1e6 * time_mean(time, supply_current(vectors),
-                                                *regulation_window(vectors, enable))),
-        ("vout_peak_v", lambda: maximum(vector(vectors, "v(vout)"))),
+        ("iavg_ua",     lambda: regulation(time_mean, lambda: supply_current(vectors), 1e6)),
+        ("vout_peak_v", lambda: maximum(vout())),
     ]
     figures = []
     for name, step in steps:
