@@ -9,16 +9,16 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # Yosys's abc hangs on a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all sim test pytest signoff clean
+.PHONY: all deps sim test pytest signoff clean
 
 all: build/rtl/sequencer.spice build/benches/hv_saves.spice
 
 # ----------------------------------------------------------------------------
 # Sequencer netlist
 # ----------------------------------------------------------------------------
-build/rtl/sequencer.v: rtl/sequencer.sv tools/synth.ys
+build/rtl/sequencer.v: rtl/sequencer.sv tools/synth.tcl
 	mkdir -p build/rtl
-	yosys -q -l build/rtl/synth.log -s tools/synth.ys
+	yosys -q -l build/rtl/synth.log -c tools/synth.tcl
 
 build/rtl/sequencer.spice: build/rtl/sequencer.v tools/sequencer_spice.py
 	$(PYTHON) tools/sequencer_spice.py $< > $@.tmp
@@ -39,13 +39,20 @@ build/benches/hv_saves.spice: $(wildcard ip/*.spice) benches/supply.sp build/rtl
 sim: all
 	$(SIGNOFF) sim signoff/gwabs.toml supply --corner tt
 
+# pinned Python packages, so that a fresh machine can run the tests
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
-test: all pytest signoff
+test: deps
+	$(MAKE) all
+	$(MAKE) pytest
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

@@ -36,7 +36,7 @@ xstage2 na b
 
 DECK = """\
 * supply test deck
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib sky130.lib.spice tt
 .include cells.spice
 vsupply vdd 0 1.5
 xtop en vout vdd core  $ core under test

@@ -8,9 +8,8 @@ import os
 import re
 import sys
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-CELL_SPICE = os.path.join(PDK_ROOT, "sky130A", "libs.ref", "sky130_fd_sc_hd",
-                          "spice", "sky130_fd_sc_hd.spice")
+CELL_SPICE = os.path.join("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
+                          "sky130_fd_sc_hd.spice")
 
 TOP_PORTS = ["clk", "rst_n", "en", "above", "run", "dis", "ready"]
 SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
@@ -280,7 +279,7 @@ def build_spice(ports, instances, aliases, kit_cells, module_name, command):
     transistors = 0
     for name, cell, pins in instances:
         if cell not in kit_cells:
-            raise NetlistError(f"{cell} has no subcircuit in {CELL_SPICE}")
+            raise NetlistError(f"{cell} has no subcircuit in the kit cell file")
         cell_ports, cell_transistors = kit_cells[cell]
         unknown = set(pins) - set(cell_ports)
         if unknown:
@@ -318,17 +317,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the sequencer netlist as SPICE.")
     parser.add_argument("netlist", help="Yosys write_verilog output")
     parser.add_argument("--top", default="sequencer")
-    parser.add_argument("--cells", default=CELL_SPICE, help="kit cell SPICE file")
+    parser.add_argument("--cells", help="kit cell SPICE file (default: under $PDK_ROOT)")
     parser.add_argument("--stats", action="store_true",
                         help="print cell and transistor counts on stderr")
     arguments = parser.parse_args(argv)
 
     command = "python3 tools/sequencer_spice.py " + " ".join(
         sys.argv[1:] if argv is None else argv)
+    cells = arguments.cells
+    if not cells:
+        if not os.environ.get("PDK_ROOT"):
+            print("sequencer_spice: PDK_ROOT is not set and --cells is not given", file=sys.stderr)
+            return 1
+        cells = os.path.join(os.environ["PDK_ROOT"], CELL_SPICE)
     try:
         with open(arguments.netlist) as handle:
             text = handle.read()
-        kit_cells = read_kit_cells(arguments.cells)
+        kit_cells = read_kit_cells(cells)
         ports, instances, aliases = parse_verilog(text, arguments.top)
         spice, cell_count, transistors = build_spice(
             ports, instances, aliases, kit_cells, arguments.top, command)

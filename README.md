@@ -83,9 +83,12 @@ unmet figures and parts not yet built.
 
     make          # synthesise the sequencer and write the save list of the 5 V devices
     make sim      # typical supply bench, printing its figures
-    make test     # pytest, then signoff run on each configuration (what CI runs)
+    make test     # install the pinned Python packages, pytest, then signoff run on each
+                  # configuration (what CI runs)
 
-Other tools used: ngspice, Yosys (with read_slang) and Python 3 with numpy and pytest.
+Other tools used: ngspice, Yosys (with read_slang), Magic, Netgen, KLayout and Python 3. The
+Python packages (numpy, pytest, gdstk) are pinned in `requirements.txt`, and `make test` installs
+them. The kit is found through `$PDK_ROOT`.
 
 ## 5. Repository
 
