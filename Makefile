@@ -9,9 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # Yosys's abc hangs on a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all sim test pytest signoff clean
+.PHONY: all layout sim test pytest signoff clean
 
-all: build/rtl/sequencer.spice build/benches/hv_saves.spice
+all: build/rtl/sequencer.spice build/benches/hv_saves.spice layout
 
 # ----------------------------------------------------------------------------
 # Sequencer netlist
@@ -23,6 +23,18 @@ build/rtl/sequencer.v: rtl/sequencer.sv tools/synth.ys
 build/rtl/sequencer.spice: build/rtl/sequencer.v tools/sequencer_spice.py
 	$(PYTHON) tools/sequencer_spice.py $< > $@.tmp
 	mv $@.tmp $@
+
+# ----------------------------------------------------------------------------
+# Pump core layout
+# ----------------------------------------------------------------------------
+layout: build/gds/pump_core.gds
+
+build/gds/pump_core.gds: layout/pump_core.py
+	$(PYTHON) layout/pump_core.py
+
+# Picture for the docs, not part of CI
+doc/pump_core_layout.png: build/gds/pump_core.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
 
 # ----------------------------------------------------------------------------
 # Save list of every 5 V device terminal, for the stress figure

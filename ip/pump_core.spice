@@ -25,10 +25,4 @@ XCR2B  V2  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCR3   V3  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCR3B  V3  VSS  sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-CWV1  V1  VSS 10f    $ wire load, estimate: 50 um of metal3 between stages
-CWV2  V2  VSS 10f    $ wire load, estimate: 50 um of metal3 between stages
-CWV3  V3  VSS 10f    $ wire load, estimate: 50 um of metal3 between stages
 .ends pump_core

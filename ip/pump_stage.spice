@@ -93,15 +93,4 @@ XMPA   VOUT B  A   VOUT sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=5
 XMPB   VOUT A  B   VOUT sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=5
 + ad=30 as=30 pd=101.2 ps=101.2
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-CWA    A   VSS 80f     $ wire load, estimate: top plate 4% of C
-CWB    B   VSS 80f     $ wire load, estimate: top plate 4% of C
-CWPA   PA  VSS 40f     $ wire load, estimate: bottom plate 2% of C
-CWPB   PB  VSS 40f     $ wire load, estimate: bottom plate 2% of C
-CWGA   GA  VSS 10f     $ wire load, estimate: 50 um of metal2
-CWGB   GB  VSS 10f     $ wire load, estimate: 50 um of metal2
-CWBA   BA  VSS 12f     $ wire load, estimate: boost cap bottom plate 2%
-CWBB   BB  VSS 12f     $ wire load, estimate: boost cap bottom plate 2%
 .ends pump_stage
