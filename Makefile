@@ -34,7 +34,7 @@ build/gds/pump_core.gds: layout/pump_core.py
 
 # Picture for the docs, not part of CI
 doc/pump_core_layout.png: build/gds/pump_core.gds layout/plot.py
-	$(PYTHON) layout/plot.py $< $@
+	klayout -zz -rd input=$< -rd output=$@ -r layout/plot.py
 
 # ----------------------------------------------------------------------------
 # Save list of every 5 V device terminal, for the stress figure
