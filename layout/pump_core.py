@@ -199,7 +199,6 @@ class Device:
         self.gate = (self.x - GATE_PAD, self.ty(bar[0] + 0.165))
 
         # source and drain strips
-        licons = int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1
         mcons = int((w + 0.04 - 0.17) / 0.36 + 1e-6) + 1
         for cx in self.columns:
             local = cx - self.x
@@ -213,7 +212,7 @@ class Device:
             self.box("met1", local - 0.115, top - 0.06, local + 0.115,
                      top + (mcons - 1) * 0.36 + 0.23)
 
-    def strap(self, which, y_bar, height=0.3, reach=0.0):
+    def strap(self, which, y_bar, height=0.3):
         """Join the source (even) or drain (odd) strips by a met1 bar."""
         picks = self.columns[0::2] if which == "S" else self.columns[1::2]
         y0, y1 = sorted((y_bar, y_bar + height))
@@ -221,31 +220,20 @@ class Device:
         for cx in picks:
             rect(self.cell, "met1", cx - 0.115, middle, cx + 0.115,
                  y1 if y_bar > middle else y0)
-        rect(self.cell, "met1", min(picks) - 0.115 - max(0, -reach), y0,
-             max(picks) + 0.115 + max(0, reach), y1)
+        rect(self.cell, "met1", min(picks) - 0.115, y0, max(picks) + 0.115, y1)
         return picks
 
 
-def tap_strip(cell, kind, x0, y0, x1, y1, metal=True):
-    """Contacted tap, p+ ("p") or n+ ("n"), with li and met1 over it."""
+def tap_strip(cell, kind, x0, y0, x1, y1):
+    """Contacted tap along x, p+ ("p") or n+ ("n"), with li and met1 over it."""
     rect(cell, "tap", x0, y0, x1, y1)
     rect(cell, "psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125,
          x1 + 0.125, y1 + 0.125)
-    horizontal = (x1 - x0) >= (y1 - y0)
-    if horizontal:
-        cy = (y0 + y1) / 2
-        cut_array(cell, "licon", x0 + 0.12, cy - 0.085, x1 - 0.12, cy + 0.085, 0.17, 0.17)
-        rect(cell, "li", x0 + 0.04, cy - 0.085, x1 - 0.04, cy + 0.085)
-        if metal:
-            cut_array(cell, "mcon", x0 + 0.12, cy - 0.085, x1 - 0.12, cy + 0.085, 0.17, 0.19)
-            rect(cell, "met1", x0 + 0.06, cy - 0.145, x1 - 0.06, cy + 0.145)
-    else:
-        cx = (x0 + x1) / 2
-        cut_array(cell, "licon", cx - 0.085, y0 + 0.12, cx + 0.085, y1 - 0.12, 0.17, 0.17)
-        rect(cell, "li", cx - 0.085, y0 + 0.04, cx + 0.085, y1 - 0.04)
-        if metal:
-            cut_array(cell, "mcon", cx - 0.085, y0 + 0.12, cx + 0.085, y1 - 0.12, 0.17, 0.19)
-            rect(cell, "met1", cx - 0.145, y0 + 0.06, cx + 0.145, y1 - 0.06)
+    cy = (y0 + y1) / 2
+    cut_array(cell, "licon", x0 + 0.12, cy - 0.085, x1 - 0.12, cy + 0.085, 0.17, 0.17)
+    rect(cell, "li", x0 + 0.04, cy - 0.085, x1 - 0.04, cy + 0.085)
+    cut_array(cell, "mcon", x0 + 0.12, cy - 0.085, x1 - 0.12, cy + 0.085, 0.17, 0.19)
+    rect(cell, "met1", x0 + 0.06, cy - 0.145, x1 - 0.06, cy + 0.145)
 
 
 def tap_ring(cell, kind, x0, y0, x1, y1, width=0.41):
