@@ -42,6 +42,12 @@ The ports are labelled in the top cell as listed below.
 Each phase line is equal in length and layer and has one drop of the same shape
 in every stage. PH1 and PH2 are twins, and so are PH0 and PH3.
 
+The pump cap, boost cap and reservoir sides are constants of the script, and the
+floorplan follows them. With the pump cap unit at 24.4 um and the reservoir unit
+at 20.0 um, the script gave a layout that passed both DRC decks
+(`signoff run --only drc,lvs` on a scratch configuration), and LVS then differed
+from today's schematic only in the cap sizes.
+
 ## 2. Wells and guard rings
 
 Each stage has one deep n-well of 23.0 by 18.0 um. An n-well covers it and
