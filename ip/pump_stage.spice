@@ -13,10 +13,10 @@
 * Pump caps and bottom-plate drivers
 * ----------------------------------------------------------------------------
 * two units a side, because a MIM unit is drawn at most 30 um square
-XCA    A   PA  sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4   $ 2 x 1.0 pF, 2.0 pF nominal
-XCA2   A   PA  sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XCB    B   PB  sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XCB2   B   PB  sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCA    A   PA  sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3   $ 2 x 1.2 pF, 2.39 pF nominal
+XCA2   A   PA  sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCB    B   PB  sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
+XCB2   B   PB  sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 
 * side A, PH1 high pulls PA low
 XMA1N  PA1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15

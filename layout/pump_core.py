@@ -8,7 +8,7 @@ import gdstk
 # ----------------------------------------------------------------------------
 # Sizes (um)
 # ----------------------------------------------------------------------------
-PUMP_CAP      = 22.4     # pump cap unit side, two units a side
+PUMP_CAP      = 24.3     # pump cap unit side, two units a side
 BOOST_CAP     = 17.0     # boost cap side
 RESERVOIR_CAP = 22.4     # reservoir unit side, two units a node
 CAP_GAP       = 1.0      # capm to capm on one bottom plate
