@@ -36,13 +36,19 @@ build/gds/pump_core.gds: layout/pump_core.py
 doc/pump_core_layout.png: build/gds/pump_core.gds layout/plot.py
 	klayout -zz -rd input=$< -rd output=$@ -r layout/plot.py
 
+# The netlist that signoff extracts from the drawn core and simulates in its
+# place. Its node names are the ones the supply bench must save.
+build/extracted/pump_core.spice: build/gds/pump_core.gds ip/pump_core.spice ip/pump_stage.spice signoff/pump_core.toml
+	$(SIGNOFF) extract signoff/pump_core.toml pump_core
+
 # ----------------------------------------------------------------------------
 # Save list of every 5 V device terminal, for the stress figure
 # ----------------------------------------------------------------------------
-build/benches/hv_saves.spice: $(wildcard ip/*.spice) benches/supply.sp build/rtl/sequencer.spice gwabs/measure.py
+build/benches/hv_saves.spice: $(wildcard ip/*.spice) benches/supply.sp build/rtl/sequencer.spice gwabs/measure.py build/extracted/pump_core.spice
 	mkdir -p build/benches
 	grep -v hv_saves benches/supply.sp > build/benches/supply_top.sp
-	$(PYTHON) -m gwabs.measure saves build/benches/supply_top.sp > $@.tmp
+	$(PYTHON) -m gwabs.measure saves build/benches/supply_top.sp \
+	    --drawn build/extracted/pump_core.spice > $@.tmp
 	mv $@.tmp $@
 
 # ----------------------------------------------------------------------------

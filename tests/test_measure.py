@@ -257,6 +257,35 @@ def test_undefined_subcircuit_and_missing_include_fail(tmp_path):
         measure.read_netlist(deck)
 
 
+DRAWN = """\
+* core, extracted
+.subckt core a b vdd
+X0 b a_1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
+X1 a_1 a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+"""
+
+
+def test_drawn_subcircuit_replaces_the_schematic(tmp_path):
+    deck = write_netlist(tmp_path)
+    (tmp_path / "drawn.spice").write_text(DRAWN)
+    netlist = measure.replace_subcircuits(measure.read_netlist(deck), tmp_path / "drawn.spice")
+    found = {device.name: device.nodes for device in measure.find_devices(netlist)}
+    assert found == {"xtop.x0": {"d": "vout", "g": "xtop.a_1", "s": "vdd", "b": "vdd"}}
+
+
+def test_drawn_netlist_with_unknown_or_no_subcircuit_fails(tmp_path):
+    deck = write_netlist(tmp_path)
+    (tmp_path / "drawn.spice").write_text(DRAWN.replace("core", "nocore"))
+    with pytest.raises(MeasureError, match="nocore"):
+        measure.replace_subcircuits(measure.read_netlist(deck), tmp_path / "drawn.spice")
+    (tmp_path / "empty.spice").write_text("* nothing drawn\n")
+    with pytest.raises(MeasureError, match="no subcircuit"):
+        measure.replace_subcircuits(measure.read_netlist(deck), tmp_path / "empty.spice")
+    with pytest.raises(OSError):
+        measure.replace_subcircuits(measure.read_netlist(deck), tmp_path / "absent.spice")
+
+
 def stress_vectors(time, voltages):
     vectors = {"time": time}
     for node, value in voltages.items():
