@@ -1,4 +1,4 @@
-core bench: four-stage pump core into a held VOUT
+core bench: four-stage pump core into VOUT held at 5.0 V
 * ----------------------------------------------------------------------------
 * core.sp - pump core from VDD into a held VOUT
 * ----------------------------------------------------------------------------
@@ -47,16 +47,8 @@ CWPH3  PH3  VSS 40f    $ wire load, estimate: 200 um of metal2 along four stages
 * ----------------------------------------------------------------------------
 XCORE VDD VOUT PH0 PH1 PH2 PH3 VSS pump_core
 
-* Start near the operating point: side A precharged, side B boosted.
+* Only the inner nodes start near their operating point, as in corecurve.
 .ic v(xcore.v1)={vdd+vstep} v(xcore.v2)={vdd+2*vstep} v(xcore.v3)={vdd+3*vstep}
-+ v(xcore.xstage1.a)={vdd}         v(xcore.xstage1.b)={vdd+vstep+0.1}
-+ v(xcore.xstage2.a)={vdd+vstep}   v(xcore.xstage2.b)={vdd+2*vstep+0.1}
-+ v(xcore.xstage3.a)={vdd+2*vstep} v(xcore.xstage3.b)={vdd+3*vstep+0.1}
-+ v(xcore.xstage4.a)={vdd+3*vstep} v(xcore.xstage4.b)={vhold+0.1}
-+ v(xcore.xstage1.ga)={2*vdd}         v(xcore.xstage1.gb)={vdd}
-+ v(xcore.xstage2.ga)={2*vdd+vstep}   v(xcore.xstage2.gb)={vdd+vstep}
-+ v(xcore.xstage3.ga)={2*vdd+2*vstep} v(xcore.xstage3.gb)={vdd+2*vstep}
-+ v(xcore.xstage4.ga)={2*vdd+3*vstep} v(xcore.xstage4.gb)={vdd+3*vstep}
 .save i(vout) i(vsup) v(xcore.v1) v(xcore.v2) v(xcore.v3)
 .tran 50p {tstop}
 
@@ -64,10 +56,8 @@ XCORE VDD VOUT PH0 PH1 PH2 PH3 VSS pump_core
 .csparam tstop = {tstop}
 
 * ----------------------------------------------------------------------------
-* Runs at 5.0, 4.0 and 5.5 V
+* Current into 5.0 V
 * ----------------------------------------------------------------------------
-* Measured here and not with .meas, which would print the same names again
-* after every run.
 .control
 run
 meas tran iout_avg avg i(vout) from=$&tavg to=$&tstop
@@ -78,20 +68,6 @@ meas tran v3_v     avg v(xcore.v3) from=$&tavg to=$&tstop
 let iout_ua = iout_avg*1e6
 let ivdd_ua = -isup_avg*1e6
 print iout_ua ivdd_ua
-
-alterparam vhold=4.0
-reset
-run
-meas tran iout_4v0 avg i(vout) from=$&tavg to=$&tstop
-let iout_4v0_ua = iout_4v0*1e6
-print iout_4v0_ua
-
-alterparam vhold=5.5
-reset
-run
-meas tran iout_5v5 avg i(vout) from=$&tavg to=$&tstop
-let iout_5v5_ua = iout_5v5*1e6
-print iout_5v5_ua
 .endc
 
 .end
