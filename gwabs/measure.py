@@ -14,7 +14,8 @@ from gwabs.raw import RawFileError, read_raw
 
 # netlist walk
 STRESS_MODELS     = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
-KIT_LOGIC_PREFIX = "sky130_fd_sc_hd__"
+JUNCTION_MODEL    = "sky130_fd_pr__nfet_g5v0d10v5"
+KIT_LOGIC_PREFIX  = "sky130_fd_sc_hd__"
 KIT_DEVICE_PREFIX = "sky130_fd_pr__"
 GROUND            = ("0", "gnd")
 TERMINALS         = ("d", "g", "s", "b")
@@ -369,6 +370,61 @@ def worst_stress(vectors, devices):
 
 
 # ============================================================================
+# Junction forward bias
+# ============================================================================
+
+class JunctionRecord:
+    """Worst forward bias of an n+ junction into its own p-well, over the run."""
+
+    def __init__(self):
+        self.value = None
+        self.device = None
+        self.terminal = None
+        self.time = None
+        self.by_body = {}
+
+    def add(self, value, device, terminal, when):
+        body = device.nodes["b"]
+        if body not in self.by_body or value > self.by_body[body][0]:
+            self.by_body[body] = (value, device.name, terminal)
+        if self.value is None or value > self.value:
+            self.value, self.device, self.terminal, self.time = value, device, terminal, when
+
+    def lines(self):
+        """Return the worst device and the worst value per body node, as text."""
+        node = self.device.nodes[self.terminal]
+        lines = [f"junction_fwd_v worst {self.device.name}: body {self.device.nodes['b']} "
+                 f"{self.value:.4g} V above {TERMINAL_NAMES[self.terminal]} {node} "
+                 f"at {self.time * 1e6:.4g} us"]
+        for body, (value, name, terminal) in sorted(self.by_body.items()):
+            lines.append(f"junction_fwd_v body {body}: {value:.4g} V "
+                         f"({name} {TERMINAL_NAMES[terminal]})")
+        return lines
+
+
+def junction_forward(vectors, devices):
+    """Return the JunctionRecord of every g5v0d10v5 NMOS whose body is not ground.
+
+    The forward bias is V(b) - V(d) or V(b) - V(s). A positive value puts the
+    n+ diffusion below its p-well, the emitter of the vertical NPN into the
+    deep n-well.
+    """
+    wells = [device for device in devices
+             if device.model == JUNCTION_MODEL and device.nodes["b"] != "0"]
+    if not wells:
+        raise MeasureError("no nfet_g5v0d10v5 with its body off ground in the netlist")
+    time = vector(vectors, "time")
+    record = JunctionRecord()
+    for device in wells:
+        body = terminal_voltage(vectors, device, "b")
+        for terminal in ("d", "s"):
+            bias = body - terminal_voltage(vectors, device, terminal)
+            peak = maximum(bias)
+            record.add(peak, device, terminal, float(time[int(np.argmax(bias))]))
+    return record
+
+
+# ============================================================================
 # Supply bench
 # ============================================================================
 
@@ -413,9 +469,19 @@ def exit_error(vectors, disable):
                - value_at(time, vector(vectors, "v(vdd)"), when))
 
 
-def supply_figures(vectors, devices, enable, disable):
-    """Return [(figure, value or MeasureError)] of the supply bench."""
+def supply_figures(vectors, devices, enable, disable, notes=None):
+    """Return [(figure, value or MeasureError)] of the supply bench.
+
+    Lines that explain a figure, such as the junction record, are appended to
+    notes when it is given.
+    """
     time = vectors.get("time")
+
+    def junction():
+        record = junction_forward(vectors, devices)
+        if notes is not None:
+            notes.extend(record.lines())
+        return record.value
 
     def regulation(function, values, scale):
         start, stop = regulation_window(vectors, enable)
@@ -430,6 +496,7 @@ def supply_figures(vectors, devices, enable, disable):
         ("exit_dv_v",   lambda: exit_error(vectors, disable)),
         ("iavg_ua",     lambda: regulation(time_mean, lambda: supply_current(vectors), 1e6)),
         ("vout_peak_v", lambda: maximum(vout())),
+        ("junction_fwd_v", junction),
     ]
     figures = []
     for name, step in steps:
@@ -473,8 +540,10 @@ def run_supply(arguments):
         netlist_error = None
 
     status = 0
-    for name, value in supply_figures(vectors, devices, arguments.enable, arguments.disable):
-        if name == "stress_v" and netlist_error:
+    notes = []
+    for name, value in supply_figures(vectors, devices, arguments.enable, arguments.disable,
+                                      notes):
+        if name in ("stress_v", "junction_fwd_v") and netlist_error:
             value = netlist_error
         if isinstance(value, NotReached):
             # Left out, so that a row that needs it fails as a miss.
@@ -484,6 +553,8 @@ def run_supply(arguments):
             status = 1
         else:
             print(f"{name} = {value:.6g}")
+    for line in notes:
+        print(f"measure: {line}", file=sys.stderr)
     return status
 
 

@@ -25,6 +25,7 @@ CELLS = """\
 .subckt stage in out vdd
 xm1 out in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
 xm2 out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1
+xm3 out vdd in in sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1
 xlow in mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 .ends stage
 .subckt core a b vdd
@@ -232,8 +233,11 @@ def test_devices_and_hierarchical_nodes(tmp_path):
     assert found == {
         "xtop.xstage1.xm1": ("nfet_g5v0d10v5", {"d": "xtop.na", "g": "en", "s": "0", "b": "0"}),
         "xtop.xstage1.xm2": ("pfet_g5v0d10v5", {"d": "xtop.na", "g": "en", "s": "vdd", "b": "vdd"}),
+        "xtop.xstage1.xm3": ("nfet_g5v0d10v5", {"d": "xtop.na", "g": "vdd", "s": "en", "b": "en"}),
         "xtop.xstage2.xm1": ("nfet_g5v0d10v5", {"d": "vout", "g": "xtop.na", "s": "0", "b": "0"}),
         "xtop.xstage2.xm2": ("pfet_g5v0d10v5", {"d": "vout", "g": "xtop.na", "s": "vdd", "b": "vdd"}),
+        "xtop.xstage2.xm3": ("nfet_g5v0d10v5", {"d": "vout", "g": "vdd", "s": "xtop.na",
+                                                "b": "xtop.na"}),
     }
 
 
@@ -316,6 +320,97 @@ def test_stress_missing_gate_fails():
 
 
 # ============================================================================
+# Junction forward bias
+# ============================================================================
+
+def well_device(name, drain, source, body, model="sky130_fd_pr__nfet_g5v0d10v5"):
+    return measure.Device(name, model, {"d": drain, "g": name + "_g", "s": source, "b": body})
+
+
+def junction_vectors(time, waveforms):
+    vectors = {"time": time}
+    for node, value in waveforms.items():
+        vectors[f"v({node})"] = np.broadcast_to(value, time.shape).astype(float)
+    return vectors
+
+
+def test_junction_known_dip():
+    # The drain dips 0.5 V below the well at 0.3 us and later rises 0.9 V above it.
+    time = np.linspace(0.0, 1e-6, 101)
+    drain = 4.1 - 0.5 * np.exp(-((time - 0.3e-6) / 20e-9) ** 2) \
+        + 0.9 * np.exp(-((time - 0.7e-6) / 20e-9) ** 2)
+    device = well_device("xs.xmna", "a", "vin", "vin")
+    vectors = junction_vectors(time, {"a": drain, "vin": 4.1})
+    record = measure.junction_forward(vectors, [device])
+    assert record.value == pytest.approx(0.5, abs=1e-9)
+    assert record.terminal == "d"
+    assert record.time == pytest.approx(0.3e-6)
+
+
+def test_junction_source_side():
+    time = np.linspace(0.0, 1e-6, 11)
+    device = well_device("xs.xmra", "ga", "s_node", "well")
+    source = np.where(np.arange(11) == 4, 3.25, 4.0)
+    vectors = junction_vectors(time, {"ga": 5.0, "s_node": source, "well": 4.0})
+    record = measure.junction_forward(vectors, [device])
+    assert record.value == pytest.approx(0.75)
+    assert record.terminal == "s"
+
+
+@pytest.mark.parametrize("order", ["worse first", "worse second"])
+def test_junction_picks_worse_device_and_body(order):
+    time = np.linspace(0.0, 1e-6, 11)
+    shallow = well_device("x1.xmna", "a1", "v1", "v1")
+    deep = well_device("x2.xmna", "a2", "v2", "v2")
+    same_well = well_device("x2.xmnb", "b2", "v2", "v2")
+    vectors = junction_vectors(time, {"a1": 1.7, "v1": 2.0, "a2": 2.6, "v2": 3.3, "b2": 3.1})
+    devices = [deep, same_well, shallow]
+    if order == "worse second":
+        devices.reverse()
+    record = measure.junction_forward(vectors, devices)
+    assert record.value == pytest.approx(0.7)
+    assert record.device.name == "x2.xmna"
+    assert record.by_body == {"v1": (pytest.approx(0.3), "x1.xmna", "d"),
+                              "v2": (pytest.approx(0.7), "x2.xmna", "d")}
+    assert record.lines()[0].startswith("junction_fwd_v worst x2.xmna: body v2 0.7 V above drain a2")
+
+
+def test_junction_skips_grounded_body_and_pmos():
+    time = np.linspace(0.0, 1e-6, 11)
+    grounded = well_device("xl.xmno", "out", "0", "0")
+    pmos = well_device("xs.xmpa", "pa", "vout", "vout", model="sky130_fd_pr__pfet_g5v0d10v5")
+    well = well_device("xs.xmna", "a", "vin", "vin")
+    vectors = junction_vectors(time, {"out": -1.0, "pa": 3.0, "vout": 5.0, "a": 4.0,
+                                      "vin": 4.1})
+    record = measure.junction_forward(vectors, [grounded, pmos, well])
+    assert record.value == pytest.approx(0.1)
+    with pytest.raises(MeasureError, match="body off ground"):
+        measure.junction_forward(vectors, [grounded, pmos])
+
+
+def test_junction_reverse_bias_is_negative():
+    time = np.linspace(0.0, 1e-6, 11)
+    device = well_device("xs.xmna", "a", "vin", "vin")
+    vectors = junction_vectors(time, {"a": 4.5, "vin": 4.1})
+    assert measure.junction_forward(vectors, [device]).value == pytest.approx(0.0)
+    device = well_device("xs.xmna", "a", "s_high", "vin")
+    vectors = junction_vectors(time, {"a": 4.5, "vin": 4.1, "s_high": 4.3})
+    assert measure.junction_forward(vectors, [device]).value == pytest.approx(-0.2)
+
+
+def test_junction_missing_or_garbled_input_fails():
+    time = np.linspace(0.0, 1e-6, 11)
+    device = well_device("xs.xmna", "a", "vin", "vin")
+    with pytest.raises(MeasureError, match=r"xs\.xmna: drain node a"):
+        measure.junction_forward(junction_vectors(time, {"vin": 4.1}), [device])
+    with pytest.raises(MeasureError, match=r"xs\.xmna: bulk node vin"):
+        measure.junction_forward(junction_vectors(time, {"a": 4.1}), [device])
+    vectors = junction_vectors(time, {"a": np.where(time > 0.5e-6, np.nan, 4.0), "vin": 4.1})
+    with pytest.raises(MeasureError):
+        measure.junction_forward(vectors, [device])
+
+
+# ============================================================================
 # Command line
 # ============================================================================
 
@@ -341,14 +436,20 @@ def run_main(monkeypatch, capsys, folder, *arguments):
 
 def test_cli_prints_every_figure(tmp_path, monkeypatch, capsys):
     folder = bench_folder(tmp_path, supply_vectors())
-    status, printed, _ = run_main(monkeypatch, capsys, folder, "--enable", "0.2u",
-                                  "--disable", "3.8u")
+    status, printed, error = run_main(monkeypatch, capsys, folder, "--enable", "0.2u",
+                                      "--disable", "3.8u")
     assert status == 0
     assert list(printed) == ["t_rise_us", "vout_mean_v", "ripple_mv", "stress_v",
-                             "exit_dv_v", "iavg_ua", "vout_peak_v"]
+                             "exit_dv_v", "iavg_ua", "vout_peak_v", "junction_fwd_v"]
     assert printed["t_rise_us"] == pytest.approx(1.6995, abs=1e-5)
     assert printed["stress_v"] == pytest.approx(5.2)
     assert printed["iavg_ua"] == pytest.approx(20.0)
+
+    # xtop.xstage2.xm3 has its well on xtop.na (5.2 V) and its drain on VOUT,
+    # which starts at 1.5 V.
+    assert printed["junction_fwd_v"] == pytest.approx(3.7)
+    assert "junction_fwd_v worst xtop.xstage2.xm3: body xtop.na 3.7 V above drain vout" in error
+    assert "junction_fwd_v body en: " in error
 
 
 def test_cli_unreached_figure_is_not_printed(tmp_path, monkeypatch, capsys):
@@ -366,7 +467,7 @@ def test_cli_unsaved_gate_fails(tmp_path, monkeypatch, capsys):
     folder = bench_folder(tmp_path, supply_vectors(), saved=False)
     status, printed, error = run_main(monkeypatch, capsys, folder)
     assert status != 0
-    assert "stress_v" not in printed
+    assert "stress_v" not in printed and "junction_fwd_v" not in printed
     assert "xtop.xstage1.xm1: drain node xtop.na has no saved vector v(xtop.na)" in error
 
 

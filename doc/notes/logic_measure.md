@@ -15,6 +15,7 @@ Each figure is printed as one `name = number` line in the order of the following
 | exit_dv_v   | V    | abs(VOUT - VDD) at disable + 2 us                                       |
 | iavg_ua     | uA   | time-weighted mean VDD supply current in the regulation window, positive when drawn |
 | vout_peak_v | V    | maximum of VOUT over the run                                            |
+| junction_fwd_v | V | largest V(b) - V(d) or V(b) - V(s) of any nfet_g5v0d10v5 whose body is not ground, over the run |
 
 Enable is the measured EN crossing, which must fall within 0.1 us of `--enable` (0.2 us by default). Disable is taken as the nominal `--disable` time (3.8 us by default), because the run ends exactly 2 us later. The EN falling edge must still be found within 0.1 us of it. Crossings are interpolated linearly between samples, and window ends are interpolated in the same way.
 
@@ -36,7 +37,11 @@ python3 -m gwabs.measure saves benches/supply.sp > build/supply_saves.spice
 
 which prints one `.save v(node)` line for every non-ground g5v0d10v5 terminal node. An include that does not exist yet, such as the save list itself, is reported on stderr and skipped. A deck with `.save` lines saves only what they name, so the bench must also save `v(vout)`, `v(vdd)`, `v(en)` and `i(vsupply)`.
 
-## 4. Raw files
+## 4. Junction record
+
+The 5 V NMOS of a pump stage sit in a p-well on the stage's VIN inside a deep n-well on its VOUT. When a pump node falls below VIN, the n+ drain of the precharge NMOS is forward-biased into that p-well, and with the deep n-well it forms a vertical NPN. `junction_fwd_v` records the largest such forward bias. The devices come from the same netlist walk as the stress figure, so it follows whatever netlist the run simulated. The command also writes to stderr the worst device, with the terminal and the time, and the worst value for each body node. A body or terminal node without a saved vector fails as for the stress figure, as does a netlist with no such device. A negative value means every junction stayed reverse-biased.
+
+## 5. Raw files
 
 `gwabs.raw.read_raw` returns the transient plot as a dictionary of numpy arrays keyed by lower-case vector name, `time` included. Binary and ascii files with real data are read. A missing file, a file shorter than its header promises, a header line that cannot be parsed, a point count that disagrees with the data, complex data, a non-monotonic time vector and a file without a transient plot all raise.
 
