@@ -46,9 +46,12 @@ Cload  vout 0 {cload}
 
 .save v(vout) v(vdd) v(en) i(vsupply)
 
+* The step is capped at 0.1 ns. At 0.5 ns ngspice stepped across CLKD edges
+* and flipped the clock generator's flops against their D input, so cycles
+* were pumped or skipped against BELOW (ripple 223 mV at ff_cold, 1.65 V).
 .control
 set filetype=binary
-tran 0.5n 5.8u
+tran 0.5n 5.8u 0 0.1n
 write supply.raw
 rusage time
 .endc
