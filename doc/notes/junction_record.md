@@ -1,0 +1,47 @@
+# Junction forward bias in the pump stages
+
+## 1. Record
+
+Each pump stage's 5 V NMOS sit in a p-well on the stage's VIN inside a deep
+n-well on its VOUT. Each half-cycle pulls a pump node down by VDD from the
+stage's output level before its precharge turns on, so the node falls below
+VIN by about VDD minus the stage's lift. The n+ drain of the precharge NMOS is
+then forward-biased into the p-well. With the deep n-well on the stage output
+this junction is the emitter of a vertical NPN whose collector returns charge
+from the output. The schematic models only the drain diode, and extraction
+adds none of the NPN.
+
+The supply figure junction_fwd_v is the largest forward bias of any
+nfet_g5v0d10v5 junction into its own well over the run (section 4 of
+`logic_measure.md`). It is recorded without a row.
+
+## 2. Results
+
+The figures below come from the schematic, in
+`signoff sim signoff/gwabs.toml supply --corner C --at vdd=V` with the step
+capped at 0.1 ns. The columns for the rise, the regulation window (2.5 to
+3.5 us after enable) and the exit come from the same device list applied to
+those parts of the raw file. At ss_cold VOUT was still rising in the
+regulation window.
+
+| Point | junction_fwd_v (V) | Worst device | Rise (V) | Regulation (V) | Exit (V) |
+|---|---|---|---|---|---|
+| ff_cold, 1.65 V | 1.214 | xstage2.xmnb drain, 0.31 us | 1.214 | 0.815 | 0.814 |
+| ss_cold, 1.35 V | 0.984 | xstage1.xmna drain, 0.33 us | 0.984 | 0.476 | 0.751 |
+
+The worst value for each well is given in the following table.
+
+| Well (body node) | ff_cold, 1.65 V (V) | ss_cold, 1.35 V (V) |
+|---|---|---|
+| vdd (stage 1) | 1.190 | 0.984 |
+| v1 (stage 2) | 1.214 | 0.956 |
+| v2 (stage 3) | 1.212 | 0.926 |
+| v3 (stage 4) | 1.210 | 0.924 |
+
+At ff_cold the run also shows 1.06 V in the first 5 ns, at the first clock
+edges with the clock generator's flops in their power-up state.
+
+Every well is forward-biased far beyond the aim of about 0.5 V in the design
+review (T5), during the rise at both points and in regulation at ff_cold. Either the stage
+must keep its pump nodes above VIN - 0.5 V, or the datasheet must state the
+risk of the vertical NPN.
