@@ -87,28 +87,39 @@ XCKG    CLK RUN BELOW PH0 PH1 PH2 PH3 VDDK 0 clkgen
 XLAB    ABOVE 0 0 VDDB VDDB ABOVEN sky130_fd_sc_hd__inv_1
 
 * phase loads
-* Each of the four pump stages on a phase is stood in for by one inv_8 input
-* (16 fF). The capacitor holds the rest of the stage inputs and the wire.
-XL0A PH0 0 0 VDDB VDDB L0A sky130_fd_sc_hd__inv_8
-XL0B PH0 0 0 VDDB VDDB L0B sky130_fd_sc_hd__inv_8
-XL0C PH0 0 0 VDDB VDDB L0C sky130_fd_sc_hd__inv_8
-XL0D PH0 0 0 VDDB VDDB L0D sky130_fd_sc_hd__inv_8
-XL1A PH1 0 0 VDDB VDDB L1A sky130_fd_sc_hd__inv_8
-XL1B PH1 0 0 VDDB VDDB L1B sky130_fd_sc_hd__inv_8
-XL1C PH1 0 0 VDDB VDDB L1C sky130_fd_sc_hd__inv_8
-XL1D PH1 0 0 VDDB VDDB L1D sky130_fd_sc_hd__inv_8
-XL2A PH2 0 0 VDDB VDDB L2A sky130_fd_sc_hd__inv_8
-XL2B PH2 0 0 VDDB VDDB L2B sky130_fd_sc_hd__inv_8
-XL2C PH2 0 0 VDDB VDDB L2C sky130_fd_sc_hd__inv_8
-XL2D PH2 0 0 VDDB VDDB L2D sky130_fd_sc_hd__inv_8
-XL3A PH3 0 0 VDDB VDDB L3A sky130_fd_sc_hd__inv_8
-XL3B PH3 0 0 VDDB VDDB L3B sky130_fd_sc_hd__inv_8
-XL3C PH3 0 0 VDDB VDDB L3C sky130_fd_sc_hd__inv_8
-XL3D PH3 0 0 VDDB VDDB L3D sky130_fd_sc_hd__inv_8
-Cw_ph0 PH0 0 190f  $ wire load, estimate: 4 x 30 fF of stage input and 600 um of metal2
-Cw_ph1 PH1 0 190f  $ wire load, estimate: 4 x 30 fF of stage input and 600 um of metal2
-Cw_ph2 PH2 0 190f  $ wire load, estimate: 4 x 30 fF of stage input and 600 um of metal2
-Cw_ph3 PH3 0 190f  $ wire load, estimate: 4 x 30 fF of stage input and 600 um of metal2
+* Each phase drives the input inverter of four pump stages, which is repeated
+* here with the inverter it drives, and the phase wire of the top level.
+.subckt stage_input IN VDD VSS
+XMN1  MID IN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMP1  MID IN  VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMN2  OUT MID VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2  OUT MID VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends stage_input
+
+XL0A PH0 VDDB 0 stage_input
+XL0B PH0 VDDB 0 stage_input
+XL0C PH0 VDDB 0 stage_input
+XL0D PH0 VDDB 0 stage_input
+XL1A PH1 VDDB 0 stage_input
+XL1B PH1 VDDB 0 stage_input
+XL1C PH1 VDDB 0 stage_input
+XL1D PH1 VDDB 0 stage_input
+XL2A PH2 VDDB 0 stage_input
+XL2B PH2 VDDB 0 stage_input
+XL2C PH2 VDDB 0 stage_input
+XL2D PH2 VDDB 0 stage_input
+XL3A PH3 VDDB 0 stage_input
+XL3B PH3 VDDB 0 stage_input
+XL3C PH3 VDDB 0 stage_input
+XL3D PH3 VDDB 0 stage_input
+Cw_ph0 PH0 0 40f   $ wire load, estimate: 200 um of metal2 along four stages
+Cw_ph1 PH1 0 40f   $ wire load, estimate: 200 um of metal2 along four stages
+Cw_ph2 PH2 0 40f   $ wire load, estimate: 200 um of metal2 along four stages
+Cw_ph3 PH3 0 40f   $ wire load, estimate: 200 um of metal2 along four stages
 
 * ----------------------------------------------------------------------------
 * Decision time
@@ -268,6 +279,73 @@ let nonoverlap_max_ns = gapmax*1e9
 let clk_to_phase_ns = c2pmax*1e9
 
 * ----------------------------------------------------------------------------
+* Precharge pulses and delays
+* ----------------------------------------------------------------------------
+* Each precharge rise is paired with the last rise of the same side's cap
+* phase before it, and each precharge fall with the next fall of that cap
+* phase after it.
+let prewmin = 1
+let predmin = 1
+let predmax = 0
+let offmin = 1
+let side = 0
+repeat 2
+  let p = 3
+  let q = 2
+  if side > 0
+    let p = 0
+    let q = 1
+  end
+  let d = v(PH$&p) gt hv
+  let m = length(d) - 1
+  let nrise = mean(d[1,m] gt d[0,m-1])*m
+  let nfall = mean(d[0,m-1] gt d[1,m])*m
+  let first = d[0]
+  let k = 1
+  repeat 100
+    if k > nrise
+      break
+    end
+    meas tran tr when v(PH$&p)=$&hv rise=$&k
+    meas tran tc when v(PH$&q)=$&hv rise=LAST to=$&tr
+    let w = tr - tc
+    if w < predmin
+      let predmin = w
+    end
+    if w > predmax
+      let predmax = w
+    end
+    let kf = k + first
+    if kf <= nfall
+      meas tran tf when v(PH$&p)=$&hv fall=$&kf
+      let w = tf - tr
+      if w < prewmin
+        let prewmin = w
+      end
+    end
+    let k = k + 1
+  end
+  let k = 1
+  repeat 100
+    if k > nfall
+      break
+    end
+    meas tran tf when v(PH$&p)=$&hv fall=$&k
+    meas tran tu when v(PH$&q)=$&hv fall=1 from=$&tf
+    let w = tu - tf
+    if w < offmin
+      let offmin = w
+    end
+    let k = k + 1
+  end
+  let side = side + 1
+end
+let min_precharge_ns = prewmin*1e9
+let precharge_delay_ns = predmin*1e9
+let precharge_delay_max_ns = predmax*1e9
+let off_to_up_ns = offmin*1e9
+
+* ----------------------------------------------------------------------------
 * Decision time, third clock period
 * ----------------------------------------------------------------------------
 meas tran tc3 when v(CLK)=$&hv rise=3
@@ -279,6 +357,10 @@ echo "runts = $&runts"
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "nonoverlap_max_ns = $&nonoverlap_max_ns"
 echo "clk_to_phase_ns = $&clk_to_phase_ns"
+echo "min_precharge_ns = $&min_precharge_ns"
+echo "precharge_delay_ns = $&precharge_delay_ns"
+echo "precharge_delay_max_ns = $&precharge_delay_max_ns"
+echo "off_to_up_ns = $&off_to_up_ns"
 echo "decision_ns = $&decision_ns"
 echo "icomp_ua = $&icomp_ua"
 echo "iclk_ua = $&iclk_ua"
