@@ -49,40 +49,73 @@ cut (w=0.69 l=423, five equal caps) lagged in the whole supply, as
 
 ## 5. Clock generator
 
-CLKD is CLK through a 60 kOhm / 34 fF RC stage. CLKDD follows it through
-clkdlybuf4s50_1. G1 (dfxtp_1 on CLKD rising) takes RUN AND BELOW, and G2 (on
-CLKD falling) takes G1. The active-low requests are NAND(G1, CLKDD) for side B
-and NAND(G2, NOT CLKDD) for side A. Each side enables on its request and on
-the other side's cap phase, taken from the driven output through an 18 kOhm /
-34 fF RC. Its precharge phase follows through a 70 kOhm / 34 fF RC. Its cap
-phase is held until the precharge phase has fallen. The drivers are inv_16.
+The clock generator is built from standard-Vt transistors, apart from the G2
+latch (dlxtp_1), because the kit cells' high-Vt PMOS are too weak at 1.35 V
+and -20 C. Its delays are RC stages of res_high_po and cap_mim_m3_1, whose
+corners move in opposite directions, so an RC time changes little between
+ss_cold and ff_cold. Each RC node is read by a low-Vt inverter, because a
+standard-Vt one sits near threshold at its trip at ss_cold
+(`clkgen_rc_detection.md`).
 
-The delays are RC because the res_high_po and MIM corners move in opposite
-directions, so RC times hardly change between ss_cold and ff_cold while gate
-delays change 3.3 times. The interlock keeps only three strong gate stages
-(`loop_clkgen_ss_cold.md`).
+CLKD is CLK through two equal RC stages, the second seeing the opposite
+edge, so both half cycles stay equal. G1, a master-slave flop of standard-Vt
+transistors, samples RUN AND BELOW at CLKD rising and takes about 0.3 ns to
+its output at ss_cold, against 1.4 ns for the kit flops. CLKDD follows CLKD
+through four inverters, two of them long-channel, so it moves after G1 has
+settled at every corner. G2 is open while CLKDD is high. The active-low
+requests are NAND(G1, CLKDD) for side B and NAND(G2, NOT CLKDD) for side A,
+and G1 and G2 change only while their NAND is closed, so no request carries
+a runt.
 
-With RUN low, G1 clears at the next CLKD rising edge and G2 half a period
-later, so every flop state reaches rest within one period while the clock
-runs. This follows from the logic and was not simulated.
+Each side raises its cap phase on its request once the other cap phase has
+been low for one RC, holds it until its own precharge phase has fallen, and
+raises the precharge phase one RC after its own cap phase. The precharge
+phase falls as soon as the request ends. The RC stages are listed in the
+following table, with values at tt.
+
+| Stage | Resistor | Capacitor | ss_cold (ns) | ff_cold (ns) |
+|---|---|---|---|---|
+| CLK to CLKD, two stages | 8 um, 8.9 kOhm each | 6 um square, 76 fF each | 2.7 | 1.7 |
+| Non-overlap | 17 um, 17.9 kOhm | 4 um square, 34 fF | 1.58 | 1.06 |
+| Precharge delay | 70 um, 70.6 kOhm | 6 um square, 76 fF | 5.50 | 5.88 |
+
+The delays come from `compclk` (non-overlap and precharge) and from a deck of
+the clock generator alone under `build/` (CLKD), all from the schematic. The
+choice of the precharge delay is recorded in `clkgen_phases.md`.
+
+With RUN or BELOW low at CLKD rising, G1 clears and G2 follows at the next
+CLKDD rising edge, and the phases reach rest (all four low) within one
+period while the clock runs. This was simulated with BELOW stepped low for
+one and three cycles in the deck under `build/`, and a skipped cycle resumed
+with side B as the next pumped one.
 
 ## 6. Results
 
 The `compclk` figures in the following table come from
-`signoff sim signoff/gwabs.toml compclk --corner C`. The staircase steps INP
-by 3.3 mV per period from 0.97 V to 1.03 V and back. The decision time is for
-INN - 1 mV with equal source networks on both inputs.
+`signoff sim signoff/gwabs.toml compclk --corner C` (schematic). The
+staircase steps INP by 3.3 mV per period from 0.97 V to 1.03 V and back. The
+decision time is for INN - 1 mV with equal source networks on both inputs.
+Each phase is loaded with the input inverters of four pump stages and 40 fF
+of wire, as in the top level. The first cut was measured with about 250 fF
+per phase.
 
-| Figure | tt | ss_cold | ff_cold | Limit |
-|---|---|---|---|---|
-| min_pulse_ns | 9.78 | 6.62 | 10.67 | |
-| runts (under 5 ns) | 0 | 0 | 0 | 0 |
-| nonoverlap_ns (smallest) | 1.75 | 3.08 | 1.41 | at least 1 at ff_cold |
-| nonoverlap_max_ns (back to back) | 1.75 | 3.09 | 1.41 | at most 3.5 at ss_cold |
-| clk_to_phase_ns (largest) | 6.47 | 11.90 | 4.93 | about 4 |
-| decision_ns | 0.82 | 1.57 | 0.55 | 2.5 at ss_cold |
-| icomp_ua | 3.67 | 3.31 | 3.75 | 10 |
-| iclk_ua | 42.7 | 36.1 | 48.6 | |
+| Figure | tt | ss_cold | ss_hot | ff_cold | Row |
+|---|---|---|---|---|---|
+| min_pulse_ns | 8.03 | 7.51 | 7.75 | 7.93 | |
+| runts (under 5 ns) | 0 | 0 | 0 | 0 | at most 0 |
+| nonoverlap_ns (smallest) | 1.185 | 1.577 | 1.446 | 1.060 | at least 1.0 |
+| nonoverlap_max_ns (back to back) | 1.192 | 1.578 | 1.447 | 1.066 | at most 3.5 |
+| clk_to_phase_ns (CLK to PH2, largest) | 4.34 | 6.51 | 5.62 | 3.62 | |
+| min_precharge_ns | 8.03 | 7.51 | 7.75 | 7.93 | at least 6.5 |
+| precharge_delay_ns (smallest) | 5.603 | 5.501 | 5.531 | 5.883 | |
+| precharge_delay_max_ns | 5.605 | 5.503 | 5.533 | 5.886 | |
+| off_to_up_ns (smallest) | 0.217 | 0.385 | 0.319 | 0.150 | |
+| decision_ns | 0.82 | 1.57 | 1.28 | 0.55 | at most 2.5 |
+| icomp_ua | 3.71 | 3.34 | 3.68 | 3.79 | |
+| iclk_ua | 32.6 | 25.0 | 26.7 | 41.5 | |
+
+The rows are the project's own and run at every corner. The non-overlap at
+ff_cold is 60 ps above its row.
 
 The `trip` results in the following table come from
 `signoff sim signoff/gwabs.toml trip --corner ss_cold`, without mismatch and
@@ -99,7 +132,8 @@ with `--samples 3`.
   20 samples of a slow ramp at ss_cold). The three `trip` samples of the
   present design give 21 mV at VOUT, about 4.3 mV at the tap, which is too few
   samples to judge the 4 mV limit. The 30-sample `trip` row has not been run.
-- CLK to PH2 is 11.9 ns at ss_cold because the second half must wait for the
-  interlock. The first half starts later than the intended 4 ns.
+- The non-overlap at ss_cold is 1.58 ns, against about 1 ns in the core
+  bench. The gate part of the interlock is 0.5 ns slower there than at
+  ff_cold, where the row's 1.0 ns sets the RC.
 - The comparator noise (.noise) has not been run.
 - Power-up with RUN low was not simulated.

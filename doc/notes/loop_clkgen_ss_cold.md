@@ -29,3 +29,6 @@ latch went back to l=0.15. The results are in `loop_blocks.md`.
 
 The delay cell dlygate4sd3_1 must not be used: its l=0.5 high-Vt PMOS falls in
 a model bin that stops ngspice with a fatal parameter error at the ss corner.
+
+This fix was later replaced by a clock generator of standard-Vt transistors
+with low-Vt RC detectors (`clkgen_phases.md`).
