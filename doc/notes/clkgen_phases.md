@@ -106,8 +106,18 @@ price of the shorter precharge pulse. The rise estimate improves from 2.47 to
 One `coreclk` run (six voltages of 60 cycles each) took 397 s of CPU at
 ss_cold, 404 s at tt and 420 s at ff_cold.
 
-## 5. Not run
+## 5. Whole supply
 
-The whole supply was not rerun at every corner with the new clock
-generator. `coreclk` was not run at ss_hot. Power-up with RUN low and the
-behaviour with mismatch were not simulated.
+The whole supply was run once with the new clock generator, at ss_cold and
+1.35 V (`signoff sim signoff/gwabs.toml supply --corner ss_cold --at
+vdd=1.35`, schematic, 384 s of CPU). VOUT reached 4.9 V 2.80 us after enable,
+against the specification's 2.5 us, and the mean VOUT from 2.5 to 3.5 us was
+4.915 V. With the first cut VOUT had reached only 4.75 V by disable. The
+current during the rise, taken as 23 pF times dVOUT/dt plus the sink and the
+divider, was 63, 52, 36 and 30 uA at 2.0, 3.0, 4.0 and 4.5 V, about 13 %
+below the `coreclk` curve, so the estimate of section 3 is about 0.55 us
+short of the whole supply at ss_cold.
+
+The whole supply was not rerun at the other corners or supplies, and
+`coreclk` was not run at ss_hot. Power-up with RUN low and the clock
+generator under mismatch were not simulated.
