@@ -118,6 +118,10 @@ divider, was 63, 52, 36 and 30 uA at 2.0, 3.0, 4.0 and 4.5 V, about 13 %
 below the `coreclk` curve, so the estimate of section 3 is about 0.55 us
 short of the whole supply at ss_cold.
 
+At ff_cold and 1.65 V (`signoff sim signoff/gwabs.toml supply --corner
+ff_cold --at vdd=1.65`, schematic, 391 s of CPU) the ripple was 140 mV
+against the first cut's 241 mV, the mean VOUT 5.018 V and the rise 1.00 us.
+
 The whole supply was not rerun at the other corners or supplies, and
 `coreclk` was not run at ss_hot. Power-up with RUN low and the clock
 generator under mismatch were not simulated.
