@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # Yosys's abc hangs on a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all deps layout sim test pytest signoff clean
+.PHONY: all deps layout sim test pytest signoff crossings clean
 
 all: build/rtl/sequencer.spice build/benches/hv_saves.spice layout
 
@@ -71,6 +71,11 @@ test: deps
 	$(MAKE) all
 	$(MAKE) pytest
 	$(MAKE) signoff
+
+# Block benches at the crossings of the ranges, outside CI (results in
+# doc/notes/crossings.md)
+crossings: all
+	$(SIGNOFF) run signoff/crossings/gwabs_crossings.toml
 
 clean:
 	rm -rf build
