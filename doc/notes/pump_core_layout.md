@@ -5,8 +5,7 @@
 The core is drawn by `layout/pump_core.py` (gdstk 1.0.2), which writes
 `build/gds/pump_core.gds` with top cell `pump_core`. Every device is drawn by the
 script from rectangles, and every size sits in a named constant at the top of the
-script. The four stages stand in a row on a 90.6 um pitch, stage 1 on the left,
-and each stage is 65.0 um wide. Side A of a stage fills its upper half. Side B is
+script. The four stages stand in a row, stage 1 on the left. Side A of a stage fills its upper half. Side B is
 the same cell turned 180 degrees about the stage centre, so every device and wire
 of side A has a twin of equal length on side B. The cross-coupled gate wires
 (MPA to B, MRA to GB, and their twins) then run side by side instead of crossing.
@@ -43,10 +42,8 @@ Each phase line is equal in length and layer and has one drop of the same shape
 in every stage. PH1 and PH2 are twins, and so are PH0 and PH3.
 
 The pump cap, boost cap and reservoir sides are constants of the script, and the
-floorplan follows them. With the pump cap unit at 24.4 um and the reservoir unit
-at 20.0 um, the script gave a layout that passed both DRC decks
-(`signoff run --only drc,lvs` on a scratch configuration), and LVS then differed
-from today's schematic only in the cap sizes.
+floorplan follows them. The pump cap unit grew from 22.4 to 24.3 um with no
+other change to the script.
 
 ## 2. Wells and guard rings
 
@@ -72,59 +69,61 @@ of its own well (15 um allowed).
 
 ## 3. Extracted figures
 
-The figures below come from the extracted layout, in the run of
-`signoff run signoff/pump_core.toml` (all four corners). The capacitances are read
-from the netlist that its pex check writes
+The figures below come from the extracted layout with pump caps of two
+24.3 um units a side (2.39 pF nominal), in the run of
+`signoff run signoff/pump_core.toml` on 2026-12-23 (all four corners). The
+capacitances are read from the netlist that its pex check writes
 (`build/signoff/pump_core/netlists/pump_core.spice`, Magic, capacitance only).
 
 | Figure | Value |
 |---|---|
-| Core area | 33,262 um2 (340.8 by 97.6 um) |
-| Wiring capacitance, whole core | 2,912 fF |
-| Top plate of one pump cap to all other nets except its own bottom plate | 24.2 fF, 1.2% of 2.0 pF (budget 8%) |
-| Bottom plate of one pump cap to all other nets except its own top plate | 35.5 fF, 1.8% of 2.0 pF (budget 3%) |
-| Between the plates of one pump cap, beside the MIM device | 87.2 fF |
-| Boost cap top plate (GA) to all nets except its bottom plate | 10.5 fF |
-| Each of V1, V2, V3 | 216.1 fF (151.5 fF to VSS, mostly its reservoirs' plates) |
-| PH0 and PH3 | 52.0 fF each |
-| PH1 and PH2 | 55.7 fF each |
+| Core area | 36,098 um2 |
+| Wiring capacitance, whole core | 3,094 fF |
+| Top plate of one pump cap to all other nets except its own bottom plate | 24.8 fF, 1.0% of 2.39 pF (budget 8%) |
+| Bottom plate of one pump cap to all other nets except its own top plate | 38.4 fF, 1.6% of 2.39 pF (budget 3%) |
+| Between the plates of one pump cap, beside the MIM device | 102.3 fF |
+| Boost cap top plate (GA), all its wiring | 35.7 fF |
+| Each of V1, V2, V3 | 216.4 fF |
+| PH0 and PH3 | 54.0 fF each |
+| PH1 and PH2 | 57.8 fF each |
 
-The four stages agree within 0.6 fF on every node. The 87.2 fF between the plates
-is Magic's overlap and fringe of met4 and capm over the met3 plate. It is in
-parallel with the pump cap, so it adds to the pumped charge and is counted in
-neither budget. Counted against the top plate
-anyway, the top plate would stand at 5.6%. PH1 and PH2 carry 3.7 fF more than PH0
-and PH3, mostly because they run nearer the VSS rail.
+The four stages agree within 0.3 fF on every plate. The 102.3 fF between the
+plates is Magic's overlap and fringe of met4 and capm over the met3 plate. It
+is in parallel with the pump cap, so it adds to the pumped charge and is
+counted in neither budget. Counted against the top plate anyway, the top plate
+would stand at 5.3%. PH1 and PH2 carry 3.8 fF more than PH0 and PH3, mostly
+because they run nearer the VSS rail.
 
-The core bench on the extracted core gave the currents below, into VOUT held at
-each voltage.
+The core bench (`benches/core.sp`, ideal phases through kit buffers) on the
+extracted core gave the currents below into VOUT held at 5.0 V, in the same
+run.
 
-| Corner | iout at 4.0 V (uA) | iout at 5.0 V (uA) | iout at 5.5 V (uA) | ivdd at 5.0 V (uA) |
-|---|---|---|---|---|
-| tt | 87.74 | 70.90 | 58.60 | 475.6 |
-| ss_cold | 46.77 | 32.61 | 25.10 | 274.8 |
-| ss_hot | 59.92 | 41.71 | 27.69 | 321.8 |
-| ff_cold | 122.49 | 103.79 | 94.00 | 647.7 |
+| Corner | iout_ua | ivdd_ua |
+|---|---|---|
+| tt | 83.00 | 538.0 |
+| ss_cold | 38.25 | 304.6 |
+| ss_hot | 48.67 | 358.2 |
+| ff_cold | 121.79 | 739.4 |
 
 The row core_current (at least 20 uA at 5.0 V) is met at every corner, worst
-32.61 uA at ss_cold. For comparison, `signoff sim signoff/pump_core.toml core
---corner ss_cold --schematic` gave 31.81 uA on the schematic without wire loads,
-and `signoff sim signoff/gwabs.toml core --corner ss_cold` on the schematic of the
-previous commit, which still carried the estimated wire loads, gave 26.37 uA. Those estimates (80 fF from each top plate to VSS) were about three
-times the extracted figure.
+38.25 uA at ss_cold. The current at other VOUT comes from `corecurve`
+(`signoff sim signoff/gwabs.toml corecurve --corner ss_cold`, extracted core):
+82.4, 69.0, 53.5, 45.8, 38.2 and 29.8 uA at 2.0, 3.0, 4.0, 4.5, 5.0 and 5.5 V.
+The schematic's former wire-load estimates (80 fF from each top plate to VSS)
+were about three times the extracted figure.
 
 The checks took the times below in the same run on this 8-core machine.
 
 | Check | Time (s) |
 |---|---|
-| drc (KLayout deck and Magic full rules) | 6 to 10 |
-| lvs (Magic and netgen) | 2 |
-| pex | 2 |
-| spec (core bench, four corners) | 392 to 473 |
-| faults (phase_drop_via, caught by lvs) | 2 |
+| drc (KLayout deck and Magic full rules) | 11 |
+| lvs (Magic and netgen) | 3 |
+| pex | 3 |
+| spec (core bench, four corners at once) | 164 |
+| faults (both, each corner at once) | 160 |
 
 Not run here: mismatch, antenna and density rules (signoff leaves them out for
-this cell), and the supply and model benches with the extracted core.
+this cell).
 
 ## 4. Failures met while drawing
 
