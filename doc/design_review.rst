@@ -7,8 +7,10 @@ GWABS plan review results
 
 The table below lists the faults found in the plan before design work, each with its failing
 case, the fix taken into the plan, and the bench or row that covers it. R1 to R9 come from the
-first review and S1 from a second reading of the plan. "Not yet covered" names the part that will
-cover a finding, and that part stands in ``signoff/pending`` until it is built.
+first review and S1 from a second reading of the plan. T1 to T5 come from the review of the plan's
+second round, after the first cut missed the rise at ss_cold. "Not yet covered" names the part
+that will cover a finding, and that part stands in ``signoff/pending`` until it is built. Rows
+named here without a configuration are in ``signoff/gwabs.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -21,32 +23,35 @@ cover a finding, and that part stands in ``signoff/pending`` until it is built.
      - Covered by
    * - R1
      - serious
-     - ss_cold, 1.35 V: the 5 V transfer PMOS (|Vtp| about 1.1 V) sees only about 1.24 V of boost,
+     - ss_cold, 1.35 V: the 5 V transfer PMOS (threshold about -1.1 V) sees only about 1.24 V of boost,
        so a gate held at VIN stops conduction near VIN + 1.07 V and the pump gives a flat 21 to
        24 uA.
      - Each half-cycle pulls the other cap down before that side's precharge turns on, so the
        transfer starts with its gate below VIN. Boost caps at least ten times the precharge gate.
-     - ``stage`` bench at ss_cold (VIN 4.09 V, VOUT 5.0 V), and the rows rise_time and vout_mean
-       at ss_cold and ss_hot.
+     - Rows rise_time and vout_mean at ss_cold and ss_hot on the extracted core, and the
+       ``corecurve`` and ``coreclk`` benches (core current at six VOUT points). See T1 to T3.
    * - R2
      - serious
      - ff_cold, 1.65 V, skipping: a rest state with no cap boosted lets a transfer PMOS conduct
        backward, about 85 mV of VOUT lost at each skip.
      - clkgen rests with both caps up and both precharges off and resumes where it stopped.
-     - Row ripple at 1.65 V (``supply``). The skip-entry block bench is not yet built.
+     - Row skip_step at ff_cold (``skip`` bench: -5.5 mV with both caps up at rest, +124 mV
+       with a rest that conducts backward), and row ripple at 1.65 V.
    * - R3
      - serious
      - ss_cold, after exit or power-up: a discharge PMOS of W/L 2 holds the 10 uA sink only
        0.3 to 0.5 V below VDD.
      - Discharge PMOS sized for the hold (W/L 60), level shifter checked with that gate as its load.
-     - ``shifter`` bench (hold drop and flip at VOUT 5.4 V), rows exit and startup.
+     - Row hold_drop at ss_cold (``shifter`` bench, 10 uA sink and 1 uA of divider:
+       0.013 V), and rows exit and startup.
    * - R4
      - moderate
      - ss_cold near the trip point: a decision landing after the gate latch closes sends runt
        edges into the phases.
      - A cycle pumps only on a BELOW that is resolved when the gate flop samples it, and the
        half-cycle requests are gated by registered copies.
-     - ``compclk`` bench with TAP stepped 3.3 mV a cycle, counting runts.
+     - Row clk_runts (``compclk``, TAP stepped 3.3 mV a cycle) and row gate_decisions
+       (``gate``, BELOW requested one cycle in five), at every corner.
    * - R5
      - moderate
      - ABOVE settles 0.3 to 2.5 ns after the edge that clocks the ready counter.
@@ -57,7 +62,8 @@ cover a finding, and that part stands in ``signoff/pending`` until it is built.
      - Gate delays spread 2.5 to 3.75 times between ss_cold and ff_cold, so 1 ns of non-overlap at
        ff_cold becomes about 3.5 ns at ss_cold.
      - Non-overlap at least 1 ns at ff_cold and at most 3.5 ns at ss_cold.
-     - ``compclk`` bench at ss_cold and ff_cold.
+     - Rows clk_nonoverlap (at least 1 ns) and clk_nonoverlap_max (at most 3.5 ns) at every
+       corner: 1.06 ns at ff_cold and 1.58 ns at ss_cold.
    * - R7
      - moderate
      - CI time: ten whole-supply runs, faults aimed at supply rows and a slow trip ramp exceed
@@ -68,7 +74,9 @@ cover a finding, and that part stands in ``signoff/pending`` until it is built.
      - moderate
      - Metal2 under a pump cap adds 4.3% of bottom-plate capacitance against a 3% budget.
      - No metal2 under the pump caps.
-     - Not yet covered: the drawn pump core and its extracted bottom-plate capacitance.
+     - The drawn core (``layout/pump_core.py``) has no metal2 under any MIM cap. Its extraction
+       gives 38.4 fF (1.6 %) on each bottom plate and 24.8 fF (1.0 %) on each top plate
+       (``doc/notes/pump_core_layout.md``).
    * - R9
      - moderate
      - A straight-line model fitted away from 5.0 V predicts 20 uA where the pump gives 35 uA.
@@ -81,4 +89,50 @@ cover a finding, and that part stands in ``signoff/pending`` until it is built.
        still passes.
      - Once the core is drawn, the supply and model benches simulate the netlist extracted in the
        same run at every corner, and fail when it is missing.
-     - Not yet covered: the drawn core (its configuration and layout key).
+     - pump_core has its layout key in ``signoff/gwabs.toml``, so every supply, power-up and core
+       bench simulates the netlist extracted in the same run. A run without the GDS stops with
+       "there is no file build/gds/pump_core.gds".
+   * - T1
+     - serious
+     - The real clock generator at ss_cold gave a 6.6 ns shortest pulse, 3.1 ns of non-overlap and
+       11.9 ns from CLK to PH2, against about 10.6, 1 and 4 ns in the core bench, and the whole
+       supply about 20 % less pump current.
+     - Clock generator rebuilt from standard-Vt gates with RC-timed delays read by low-Vt
+       detectors. At ss_cold: 0.39 ns from precharge off to cap up, 1.58 ns of non-overlap,
+       precharge 5.5 ns after the cap edge, 7.51 ns shortest precharge pulse, CLK to PH2 6.5 ns.
+     - Rows clk_nonoverlap, clk_nonoverlap_max, clk_precharge (at least 6.5 ns) and
+       comparator_decision (``compclk``) at every corner. The ``coreclk`` bench (core driven by
+       the clock generator) gave 3 to 12 % more than the ideal-phase core bench from 2 to 4.5 V
+       (``doc/notes/clkgen_phases.md``).
+   * - T2
+     - serious
+     - The inner nodes V1 to V3 held about 0.1 pF, so a stage handed its charge on only while the
+       next stage precharged.
+     - A MIM reservoir of 2 pF (two units) on each of V1 to V3. The precharge delay (5.5 ns) was
+       chosen on the core driven by the clock generator over VOUT 2 to 5.5 V.
+     - ``corecurve`` bench (six VOUT points) and row rise_time at ss_cold.
+   * - T3
+     - serious
+     - The first proposal's levers scaled the current by about 1.3 at most, a rise of about 2.6 us.
+     - The steps were taken in order: clock generator, reservoirs and precharge timing, then pump
+       caps of 2.39 pF (two 24.3 um units a side). The rise estimate from the core went from 3.27
+       to 1.67 us. No transfer-gate boost was needed.
+     - Row rise_time at ss_cold and ss_hot on the extracted core: 2.16 us at ss_cold and 1.35 V
+       (``doc/notes/pump_ss_cold_rise.md``).
+   * - T4
+     - serious
+     - Ripple was 241 mV at ff_cold and 1.65 V, from a second cycle pumped with VOUT at 5.07 V.
+     - The wrong BELOW was the simulation's, not the circuit's: with a 0.5 ns step ngspice stepped
+       across the gate's clock edge and flipped its flops against their D input. The supply bench
+       caps the step at 0.1 ns. Ripple at ff_cold and 1.65 V is then 162 mV with 2.39 pF caps.
+     - Row gate_decisions (``gate`` bench: 0 errors at a 50 ps step, errors at 0.5 ns) and row
+       ripple at 1.65 V (``doc/notes/ripple_ff_cold.md``).
+   * - T5
+     - moderate
+     - During the rise a pump node falls below its VIN, forward-biasing the precharge NMOS's n+
+       into its p-well, the emitter of a vertical NPN that returns charge from the stage output.
+     - None in the circuit. The ordering that fixes R1 pulls each pump node VDD below its level,
+       so the junction is forward-biased by design. The extraction models none of the NPN, and
+       the datasheet must state the risk.
+     - Supply figure junction_fwd_v (no row): 1.00 V at ss_cold and 1.35 V, 1.22 V at ff_cold and
+       1.65 V, against the review's aim of about 0.5 V (``doc/notes/junction_record.md``).
