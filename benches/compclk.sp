@@ -5,6 +5,7 @@
 * ----------------------------------------------------------------------------
 .include ip/comparator.spice
 .include ip/clkgen.spice
+.include benches/phase_loads.spice
 
 .param tck   = 2n
 .param tstop = {tck+40/fclk}
@@ -87,39 +88,7 @@ XCKG    CLK RUN BELOW PH0 PH1 PH2 PH3 VDDK 0 clkgen
 XLAB    ABOVE 0 0 VDDB VDDB ABOVEN sky130_fd_sc_hd__inv_1
 
 * phase loads
-* Each phase drives the input inverter of four pump stages, which is repeated
-* here with the inverter it drives, and the phase wire of the top level.
-.subckt stage_input IN VDD VSS
-XMN1  MID IN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMP1  MID IN  VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-+ ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMN2  OUT MID VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP2  OUT MID VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-.ends stage_input
-
-XL0A PH0 VDDB 0 stage_input
-XL0B PH0 VDDB 0 stage_input
-XL0C PH0 VDDB 0 stage_input
-XL0D PH0 VDDB 0 stage_input
-XL1A PH1 VDDB 0 stage_input
-XL1B PH1 VDDB 0 stage_input
-XL1C PH1 VDDB 0 stage_input
-XL1D PH1 VDDB 0 stage_input
-XL2A PH2 VDDB 0 stage_input
-XL2B PH2 VDDB 0 stage_input
-XL2C PH2 VDDB 0 stage_input
-XL2D PH2 VDDB 0 stage_input
-XL3A PH3 VDDB 0 stage_input
-XL3B PH3 VDDB 0 stage_input
-XL3C PH3 VDDB 0 stage_input
-XL3D PH3 VDDB 0 stage_input
-Cw_ph0 PH0 0 40f   $ wire load, estimate: 200 um of metal2 along four stages
-Cw_ph1 PH1 0 40f   $ wire load, estimate: 200 um of metal2 along four stages
-Cw_ph2 PH2 0 40f   $ wire load, estimate: 200 um of metal2 along four stages
-Cw_ph3 PH3 0 40f   $ wire load, estimate: 200 um of metal2 along four stages
+XLOAD   PH0 PH1 PH2 PH3 VDDB 0 phase_loads
 
 * ----------------------------------------------------------------------------
 * Decision time

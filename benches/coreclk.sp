@@ -41,10 +41,10 @@ XBBEL  VDDB  VSS VSS VDDB VDDB BELOW sky130_fd_sc_hd__buf_1
 XCKG  CLK RUN BELOW PH0 PH1 PH2 PH3 VDDK VSS clkgen
 XCORE VDD VOUT PH0 PH1 PH2 PH3 VSS pump_core
 
-CWPH0  PH0  VSS 40f    $ wire load, estimate: 200 um of metal2 along four stages
-CWPH1  PH1  VSS 40f    $ wire load, estimate: 200 um of metal2 along four stages
-CWPH2  PH2  VSS 40f    $ wire load, estimate: 200 um of metal2 along four stages
-CWPH3  PH3  VSS 40f    $ wire load, estimate: 200 um of metal2 along four stages
+CWPH0  PH0  VSS 10f    $ wire load, estimate: 50 um of metal2 to the core, whose own lines are extracted
+CWPH1  PH1  VSS 10f    $ wire load, estimate: 50 um of metal2 to the core, whose own lines are extracted
+CWPH2  PH2  VSS 10f    $ wire load, estimate: 50 um of metal2 to the core, whose own lines are extracted
+CWPH3  PH3  VSS 10f    $ wire load, estimate: 50 um of metal2 to the core, whose own lines are extracted
 
 * Start near the operating point with side A precharged and side B boosted,
 * as the clock generator leaves them at rest.

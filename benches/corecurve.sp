@@ -37,10 +37,10 @@ XB1  P1 VSS VSS VBUF VBUF PH1 sky130_fd_sc_hd__buf_8
 XB2  P2 VSS VSS VBUF VBUF PH2 sky130_fd_sc_hd__buf_8
 XB3  P3 VSS VSS VBUF VBUF PH3 sky130_fd_sc_hd__buf_8
 
-CWPH0  PH0  VSS 40f    $ wire load, estimate: 200 um of metal2 along four stages
-CWPH1  PH1  VSS 40f    $ wire load, estimate: 200 um of metal2 along four stages
-CWPH2  PH2  VSS 40f    $ wire load, estimate: 200 um of metal2 along four stages
-CWPH3  PH3  VSS 40f    $ wire load, estimate: 200 um of metal2 along four stages
+CWPH0  PH0  VSS 10f    $ wire load, estimate: 50 um of metal2 to the core, whose own lines are extracted
+CWPH1  PH1  VSS 10f    $ wire load, estimate: 50 um of metal2 to the core, whose own lines are extracted
+CWPH2  PH2  VSS 10f    $ wire load, estimate: 50 um of metal2 to the core, whose own lines are extracted
+CWPH3  PH3  VSS 10f    $ wire load, estimate: 50 um of metal2 to the core, whose own lines are extracted
 
 * ----------------------------------------------------------------------------
 * Core

@@ -3,6 +3,7 @@
 * gate.sp - clock generator gate against a known BELOW pattern
 * ----------------------------------------------------------------------------
 .include ip/clkgen.spice
+.include benches/phase_loads.spice
 
 .param tper  = '1/fclk'
 .param t0    = '0.25*tper'
@@ -38,28 +39,7 @@ Cw_bel  BELOW 0    5f    $ wire load, estimate: 25 um of metal1
 * ----------------------------------------------------------------------------
 XCKG    CLK RUN BELOW PH0 PH1 PH2 PH3 VDDK 0 clkgen
 
-* Each of the four pump stages on a phase is stood in for by one inv_8 input,
-* as in compclk.
-XL0A PH0 0 0 VDDB VDDB L0A sky130_fd_sc_hd__inv_8
-XL0B PH0 0 0 VDDB VDDB L0B sky130_fd_sc_hd__inv_8
-XL0C PH0 0 0 VDDB VDDB L0C sky130_fd_sc_hd__inv_8
-XL0D PH0 0 0 VDDB VDDB L0D sky130_fd_sc_hd__inv_8
-XL1A PH1 0 0 VDDB VDDB L1A sky130_fd_sc_hd__inv_8
-XL1B PH1 0 0 VDDB VDDB L1B sky130_fd_sc_hd__inv_8
-XL1C PH1 0 0 VDDB VDDB L1C sky130_fd_sc_hd__inv_8
-XL1D PH1 0 0 VDDB VDDB L1D sky130_fd_sc_hd__inv_8
-XL2A PH2 0 0 VDDB VDDB L2A sky130_fd_sc_hd__inv_8
-XL2B PH2 0 0 VDDB VDDB L2B sky130_fd_sc_hd__inv_8
-XL2C PH2 0 0 VDDB VDDB L2C sky130_fd_sc_hd__inv_8
-XL2D PH2 0 0 VDDB VDDB L2D sky130_fd_sc_hd__inv_8
-XL3A PH3 0 0 VDDB VDDB L3A sky130_fd_sc_hd__inv_8
-XL3B PH3 0 0 VDDB VDDB L3B sky130_fd_sc_hd__inv_8
-XL3C PH3 0 0 VDDB VDDB L3C sky130_fd_sc_hd__inv_8
-XL3D PH3 0 0 VDDB VDDB L3D sky130_fd_sc_hd__inv_8
-Cw_ph0 PH0 0 190f  $ wire load, estimate: 4 x 30 fF of stage input and 600 um of metal2
-Cw_ph1 PH1 0 190f  $ wire load, estimate: 4 x 30 fF of stage input and 600 um of metal2
-Cw_ph2 PH2 0 190f  $ wire load, estimate: 4 x 30 fF of stage input and 600 um of metal2
-Cw_ph3 PH3 0 190f  $ wire load, estimate: 4 x 30 fF of stage input and 600 um of metal2
+XLOAD   PH0 PH1 PH2 PH3 VDDB 0 phase_loads
 
 * The step is capped at 50 ps. Under the 0.5 ns cap that the supply bench
 * had, ngspice flipped the kit flops of the gate within one step, with D

@@ -48,10 +48,10 @@ XBBL    BL0   0 0 VDDB VDDB BELOW sky130_fd_sc_hd__buf_1
 XCLK    CLK RUN BELOW PH0 PH1 PH2 PH3 VDD 0 clkgen
 XCORE   VDD VOUT PH0 PH1 PH2 PH3 0 pump_core
 
-CWPH0   PH0   0    40f   $ wire load, estimate: 200 um of metal2 along four stages
-CWPH1   PH1   0    40f   $ wire load, estimate: 200 um of metal2 along four stages
-CWPH2   PH2   0    40f   $ wire load, estimate: 200 um of metal2 along four stages
-CWPH3   PH3   0    40f   $ wire load, estimate: 200 um of metal2 along four stages
+CWPH0   PH0   0    10f   $ wire load, estimate: 50 um of metal2 to the core, whose own lines are extracted
+CWPH1   PH1   0    10f   $ wire load, estimate: 50 um of metal2 to the core, whose own lines are extracted
+CWPH2   PH2   0    10f   $ wire load, estimate: 50 um of metal2 to the core, whose own lines are extracted
+CWPH3   PH3   0    10f   $ wire load, estimate: 50 um of metal2 to the core, whose own lines are extracted
 CWRUN   RUN   0    5f    $ wire load, estimate: 25 um of metal1
 CWBEL   BELOW 0    5f    $ wire load, estimate: 25 um of metal1
 

@@ -25,10 +25,10 @@ xshift DIS G VOUT VDD VSS                    level_shifter
 xexit  VOUT G VDD                            discharge
 
 * wire loads
-CWPH0  PH0   VSS 40f                         $ wire load, estimate: 200 um of metal2 along four stages
-CWPH1  PH1   VSS 40f                         $ wire load, estimate: 200 um of metal2 along four stages
-CWPH2  PH2   VSS 40f                         $ wire load, estimate: 200 um of metal2 along four stages
-CWPH3  PH3   VSS 40f                         $ wire load, estimate: 200 um of metal2 along four stages
+CWPH0  PH0   VSS 10f                         $ wire load, estimate: 50 um of metal2 to the drawn core
+CWPH1  PH1   VSS 10f                         $ wire load, estimate: 50 um of metal2 to the drawn core
+CWPH2  PH2   VSS 10f                         $ wire load, estimate: 50 um of metal2 to the drawn core
+CWPH3  PH3   VSS 10f                         $ wire load, estimate: 50 um of metal2 to the drawn core
 CWCLK  CLK   VSS 15f                         $ wire load, estimate: 80 um of metal2 to three blocks
 CWTAP  TAP   VSS 5f                          $ wire load, estimate: 25 um of metal2
 CWOUT  VOUT  VSS 30f                         $ wire load, estimate: 150 um of wide metal3
