@@ -63,7 +63,7 @@ named here without a configuration are in ``signoff/gwabs.toml``.
        ff_cold becomes about 3.5 ns at ss_cold.
      - Non-overlap at least 1 ns at ff_cold and at most 3.5 ns at ss_cold.
      - Rows clk_nonoverlap (at least 1 ns) and clk_nonoverlap_max (at most 3.5 ns) at every
-       corner: 1.06 ns at ff_cold and 1.58 ns at ss_cold.
+       corner: 1.08 ns at ff_cold and 1.64 ns at ss_cold in CI.
    * - R7
      - moderate
      - CI time: ten whole-supply runs, faults aimed at supply rows and a slow trip ramp exceed
@@ -98,8 +98,8 @@ named here without a configuration are in ``signoff/gwabs.toml``.
        11.9 ns from CLK to PH2, against about 10.6, 1 and 4 ns in the core bench, and the whole
        supply about 20 % less pump current.
      - Clock generator rebuilt from standard-Vt gates with RC-timed delays read by low-Vt
-       detectors. At ss_cold: 0.39 ns from precharge off to cap up, 1.58 ns of non-overlap,
-       precharge 5.5 ns after the cap edge, 7.51 ns shortest precharge pulse, CLK to PH2 6.5 ns.
+       detectors. At ss_cold in CI: 1.63 ns of non-overlap, 7.34 ns shortest precharge pulse. The
+       precharge turns on 5.5 ns after the cap edge (``compclk``).
      - Rows clk_nonoverlap, clk_nonoverlap_max, clk_precharge (at least 6.5 ns) and
        comparator_decision (``compclk``) at every corner. The ``coreclk`` bench (core driven by
        the clock generator) gave 3 to 12 % more than the ideal-phase core bench from 2 to 4.5 V
@@ -124,7 +124,8 @@ named here without a configuration are in ``signoff/gwabs.toml``.
      - Ripple was 241 mV at ff_cold and 1.65 V, from a second cycle pumped with VOUT at 5.07 V.
      - The wrong BELOW was the simulation's, not the circuit's: with a 0.5 ns step ngspice stepped
        across the gate's clock edge and flipped its flops against their D input. The supply bench
-       caps the step at 0.1 ns. Ripple at ff_cold and 1.65 V is then 162 mV with 2.39 pF caps.
+       caps the step at 0.1 ns, which agrees with 0.05 ns within 1.2 mV of ripple
+       (``doc/notes/supply_run_time.md``). Ripple at ff_cold and 1.65 V is 149 mV in CI.
      - Row gate_decisions (``gate`` bench: 0 errors at a 50 ps step, errors at 0.5 ns) and row
        ripple at 1.65 V (``doc/notes/ripple_ff_cold.md``).
    * - T5
@@ -134,5 +135,6 @@ named here without a configuration are in ``signoff/gwabs.toml``.
      - None in the circuit. The ordering that fixes R1 pulls each pump node VDD below its level,
        so the junction is forward-biased by design. The extraction models none of the NPN, and
        the datasheet must state the risk.
-     - Supply figure junction_fwd_v (no row): 1.00 V at ss_cold and 1.35 V, 1.22 V at ff_cold and
-       1.65 V, against the review's aim of about 0.5 V (``doc/notes/junction_record.md``).
+     - Supply figure junction_fwd_v (no row), in CI: 1.01 V at ss_cold and 1.35 V, 1.19 V at
+       ff_cold and 1.65 V, both about 0.3 us after enable, against the review's aim of about 0.5 V
+       (``doc/notes/junction_record.md``).

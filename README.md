@@ -9,8 +9,16 @@ regulates by skipping clock cycles.
 Four pump stages in series lift VDD to VOUT. Each stage precharges its two pump nodes through
 5 V NMOS switches whose gates a small boost-clock generator swings between VIN and VIN + VDD, and
 transfers charge out through a cross-coupled 5 V PMOS pair. A local inverter drives the bottom
-plate of each 2 pF MIM pump capacitor full-swing. The stage follows "Design of a Low-Area DC-DC
-Converter for 1.5 V 256 kb eFlash Memory IPs" (translated title), section 2 and Fig. 4.
+plate of each 2.39 pF MIM pump capacitor full-swing, and each node between stages holds a 2 pF MIM
+reservoir. The stage follows "Design of a Low-Area DC-DC Converter for 1.5 V 256 kb eFlash Memory
+IPs" (translated title), section 2 and Fig. 4.
+
+The four phases come from a clock generator built from standard-Vt transistors, whose delays are
+RC stages of res_high_po and MIM read by low-Vt detectors, so they hold from ss_cold to ff_cold.
+In each half cycle the rising side's precharge turns off, its cap goes up, the other cap goes
+down about 1.1 to 1.6 ns later, and that side's precharge turns on 5.5 to 5.9 ns after its cap
+edge. Until then the transfer PMOS has its gate below VIN, which is where most of the charge
+moves at ss_cold.
 
 A res_high_po divider feeds VOUT/5 to a StrongARM comparator, which compares it with the 1.0 V
 reference at each rising edge of the 33 MHz clock. A cycle pumps only when the comparator has
@@ -47,32 +55,40 @@ Each block is one SPICE subcircuit under `ip/`. The sequencer is SystemVerilog, 
 | sequencer | rtl/sequencer.sv | clk rst_n en above run dis ready |
 | gwabs (top) | ip/gwabs.spice | VDD VSS VOUT CLK VREF EN RST_N READY |
 
-The pump core is the block that will be drawn. Once it is, the supply and model benches must
-simulate the core netlist extracted in the same run at every corner, and fail when that netlist
-is missing, because the specification holds mean VOUT with the extracted core in place.
+The pump core is drawn by `layout/pump_core.py`, a short gdstk script, and has its own
+configuration, `signoff/pump_core.toml` (DRC, LVS, extraction and the row core_current). In
+`signoff/gwabs.toml` the core has its layout key, so every supply, power-up and core bench
+simulates the netlist extracted in the same run, and a run without the layout fails. The
+drawn blocks carry no wire-load estimates. The other blocks are simulated as schematics with
+junction areas and estimated wire loads.
 
 ## 3. Results
 
-The figures below come from the schematic (no layout is drawn yet), in the CI run of
-`signoff run signoff/gwabs.toml` on 2026-12-22. Each is the worst over the corners and supplies
-that the row names, with the point where it occurred.
+The figures below come from the CI run of `.ci/run` on 2026-12-23, in a fresh clone with an
+empty HOME. The pump core was extracted from its layout in that run and every other block was
+simulated as its schematic (signoff labels such runs "schematic", because not every block is
+drawn). Each figure is the worst over the corners and supplies that the row names, with the
+point where it occurred.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| vout_typical | 4.85 to 5.15 V | 5.000 V | tt, 1.5 V | met |
-| vout_mean | 4.85 to 5.15 V | 4.383 V | ss_cold, 1.35 V | missed (4.975 to 5.038 V elsewhere) |
-| rise_time | at most 2.5 us | not reached | ss_cold, 1.35 V | missed (2.37 us worst elsewhere, ss_hot, 1.35 V) |
+| vout_typical | 4.85 to 5.15 V | 5.009 V | tt, 1.5 V | met |
+| vout_mean | 4.85 to 5.15 V | 4.976 to 5.025 V | ss_cold, 1.35 V and tt, 1.65 V | met |
+| rise_time | at most 2.5 us | 2.157 us | ss_cold, 1.35 V | met |
 | trip_mismatch | within 100 mV | -34.0 mV | ss_cold, 30 samples | met |
-| ripple | at most 250 mV | 241 mV | ff_cold, 1.65 V | met |
-| device_stress | at most 5.5 V | 5.17 V | ff_cold, 1.65 V | met |
-| exit | at most 0.2 V | 0.013 V | ss_cold, 1.35 V | met |
-| supply_current | at most 180 uA | 118 uA | tt, 1.5 V | met |
+| ripple | at most 250 mV | 149 mV | ff_cold, 1.65 V | met |
+| device_stress | at most 5.5 V | 5.10 V | ff_cold, 1.65 V | met |
+| exit | at most 0.2 V | 0.012 V | ss_cold, 1.35 V | met |
+| supply_current | at most 180 uA | 107 uA | tt, 1.5 V | met |
 | startup | at most 0.2 V | 0.013 V | ss_cold | met |
-| low_supply (stretch) | at least 4.9 V | 4.42 V | tt, 1.2 V | missed |
+| low_supply (stretch) | at least 4.9 V | 4.978 V | tt, 1.2 V | met |
 | model_agreement, logic, flow | | | | not built yet |
 
-The miss at ss_cold is the threshold limit of the transfer PMOS found in the plan review (R1),
-recorded in `doc/notes/pump_ss_cold_rise.md`. Every open item is in `signoff/pending`.
+The same run ended SIGNOFF PASS on `signoff/pump_core.toml`: DRC and LVS clean, 36,098 um2, and
+core_current at least 38.25 uA (ss_cold, extracted core, limit 20 uA). The project's own block
+rows (clock generator timing, gate decisions, skip entry, discharge hold) were met at every
+corner they name. The crossings of the ranges are in `doc/notes/crossings.md`, and every open
+item is in `signoff/pending`.
 
 ## 4. Use
 
@@ -81,7 +97,9 @@ row of the specification. Its last line is the verdict, and only SIGNOFF PASS is
 run that ends SIGNOFF OPEN has every failure listed in `signoff/pending`, which is the one list of
 unmet figures and parts not yet built.
 
-    make          # synthesise the sequencer and write the save list of the 5 V devices
+    make          # synthesise the sequencer, draw and extract the pump core, and write the
+                  # save list of the 5 V devices
+    make crossings  # block benches at the crossings of the ranges (not in CI)
     make sim      # typical supply bench, printing its figures
     make test     # install the pinned Python packages, pytest, then signoff run on each
                   # configuration (what CI runs)
@@ -98,7 +116,8 @@ them. The kit is found through `$PDK_ROOT`.
 | rtl/ | sequencer |
 | benches/ | ngspice decks and the trip command |
 | gwabs/ | raw-file reader and the supply measurements |
+| layout/ | gdstk script of the pump core and the script of its picture |
 | tools/ | Yosys script and the kit-cell netlist writer |
-| signoff/ | configuration, locked limits and the pending list |
+| signoff/ | configurations, locked limits and the pending list; crossings/ holds the configuration that `make crossings` runs |
 | tests/ | pytest tests, cases/ written here, fixtures/ from elsewhere, faults/ |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the layout picture |

@@ -1,22 +1,38 @@
 # Supply bench run time
 
-One supply run simulates the whole circuit (about 1,500 transistors with the
-sequencer's and the clock generator's kit cells) for 5.8 us. In the CI run of
-`signoff run signoff/gwabs.toml` on 2026-12-22 (schematic, eight runs at once
-on an 8-core machine, `tran 0.5n 5.8u`), ngspice reported these analysis times.
+## 1. Time step
 
-| Point | Analysis time (s) |
-|---|---|
-| tt, 1.5 V | 547 |
-| tt, 1.35 V | 576 |
-| tt, 1.65 V | 516 |
-| ss_cold, 1.35 V | 619 |
-| ss_cold, 1.65 V | 586 |
-| ss_hot, 1.35 V | 528 |
-| ss_hot, 1.65 V | 504 |
-| ff_cold, 1.35 V | 562 |
+One supply run simulates the whole circuit for 5.8 us: about 1,700 devices
+with the sequencer's kit cells, the clock generator and the extracted pump
+core. The clock generator's gate samples the comparator at an edge that lies
+inside the circuit, about 2.7 ns after CLK, where no source forces a time
+point. With the step free to grow to 0.5 ns, ngspice stepped across that
+edge and flipped the gate's flops against their input (`ripple_ff_cold.md`),
+so the bench caps the step at 0.1 ns.
 
-The locked rows need ten supply runs, so on eight cores they take two rounds
-of about ten minutes. With `tran 0.1n` the tt run took about 15 minutes of CPU
-with four runs at once, and the figures moved by less than 6 mV and 2 mV of
-ripple when the step was relaxed to 0.5 ns.
+The cap was checked with the core extracted, at the two points that set the
+rows, by `signoff sim signoff/gwabs.toml supply --corner C --at vdd=V` on
+copies of the bench that differ only in the cap. These runs still carried
+40 fF of top-level wire on each phase, which was later cut to 10 fF because
+the extracted core holds the phase lines itself. The results are given in the
+following table.
+
+| Step cap (ns) | Solver | ss_cold, 1.35 V: mean (V) / ripple (mV) | ff_cold, 1.65 V: mean (V) / ripple (mV) |
+|---|---|---|---|
+| 0.5 | default | 4.9764 / 77.7 | 5.0289 / 164.4 |
+| 0.2 | KLU | 4.9269 / 51.0 | 5.0351 / 146.5 |
+| 0.1 | default | 4.9704 / 44.5 | 5.0325 / 161.6 |
+| 0.1 | KLU | 4.9702 / 44.6 | 5.0323 / 161.6 |
+| 0.05 | KLU | 4.9710 / 44.9 | 5.0328 / 162.8 |
+
+At 0.1 ns the figures agree with 0.05 ns within 1 mV of mean and 1.2 mV of
+ripple, while 0.2 and 0.5 ns move the mean by up to 44 mV. With the corrected
+phase wire, ss_cold at 1.35 V gave 4.9756 V / 44.5 mV at 0.1 ns (the CI run
+below), 4.9195 V / 55.7 mV at 0.15 ns, and 4.9775 V / 45.0 mV at 0.2 ns with
+Gear integration. Gear at 0.2 ns took 784 s against 683 s for 0.15 ns with
+the same three runs at once, so it saves nothing over 0.1 ns. The rise time was
+2.158 us at ss_cold at every setting. KLU gave the same figures as the default
+solver and took about 30 % less time, so `signoff/gwabs.toml` sets it for every
+bench.
+
+## 2. CPU time
