@@ -29,13 +29,13 @@ A figure that cannot be measured is not printed. The reason goes to stderr and t
 
 The deck is read from its top-level X instances down through every subcircuit. Nodes inside a subcircuit are named as ngspice names them (`xtop.xcore.na`), ports take the parent's net, `.global` nodes keep their name, and `0` and `gnd` are ground. Includes are looked up beside the including file first and then in the project root. Kit devices (`sky130_fd_pr__*`) are leaves, and an instance of any other undefined subcircuit is an error.
 
-The save list for a bench is written by
+The save list for the supply bench is written by `make`, as
 
 ```
-python3 -m gwabs.measure saves benches/supply.sp > build/supply_saves.spice
+python3 -m gwabs.measure saves build/benches/supply_top.sp --drawn build/extracted/pump_core.spice
 ```
 
-which prints one `.save v(node)` line for every non-ground g5v0d10v5 terminal node. An include that does not exist yet, such as the save list itself, is reported on stderr and skipped. A deck with `.save` lines saves only what they name, so the bench must also save `v(vout)`, `v(vdd)`, `v(en)` and `i(vsupply)`.
+where `supply_top.sp` is the bench without its include of the save list. It prints one `.save v(node)` line for every non-ground g5v0d10v5 terminal node. Each `--drawn` file is a netlist that signoff extracts from a drawn block and simulates in its place (`signoff extract signoff/pump_core.toml pump_core`). Its subcircuits replace the deck's own, so the saved names are those of the extracted core (`xgwabs.xcore.xstage1_a`), and a drawn file that defines a subcircuit the deck does not use, or none at all, fails. An include that cannot be found fails too. A deck with `.save` lines saves only what they name, so the bench must also save `v(vout)`, `v(vdd)`, `v(en)` and `i(vsupply)`.
 
 ## 4. Junction record
 
