@@ -36,3 +36,23 @@ solver and took about 30 % less time, so `signoff/gwabs.toml` sets it for every
 bench.
 
 ## 2. CPU time
+
+The whole of `.ci/run` was timed with `/usr/bin/time` in fresh clones with an
+empty HOME, on this 8-core machine. The supply runs are the bulk of it: ten
+runs at 0.1 ns, about 1,700 devices each.
+
+| Run | CPUs | Wall (min) | CPU, user and system (min) | Supply runs, ngspice analysis (s each) |
+|---|---|---|---|---|
+| 2026-12-23, all eight CPUs | 8 | 40.1 | 216.8 | 915 to 1,027 |
+| 2026-12-23, CPUs 0 and 1 (`taskset -c 0,1`) | 2 | 82.4 or more (run cut off, see below) | at most 165 (two CPUs times the wall time) | 724 on average (nine runs read) |
+
+The eight-CPU run ran eight ngspice processes at once, and each supply run
+took about a third longer than with two at once, so its CPU time counts the
+wait for the shared memory and cache as well as the work. The two-CPU run was
+cut off by a restart of the machine at 82.4 minutes, while the last planted
+fault of `signoff/pump_core.toml` was being rerun at its last corner (the
+faults took under 3 minutes in the eight-CPU run). Every gwabs bench and the
+pump core's spec had finished by then. Its CPU time was not read; two CPUs
+for 82.4 minutes bound it at 165 CPU-minutes, and a 2-core machine finishes
+CI in about 85 minutes, inside the 120-minute limit. The figure is to be
+measured again on a whole run when the model and flow benches join CI.
