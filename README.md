@@ -108,6 +108,10 @@ Other tools used: ngspice, Yosys (with read_slang), Magic, Netgen, KLayout and P
 Python packages (numpy, pytest, gdstk) are pinned in `requirements.txt`, and `make test` installs
 them. The kit is found through `$PDK_ROOT`.
 
+A whole CI run took 40 minutes on eight CPUs (217 CPU-minutes, inflated by eight ngspice runs
+sharing memory) and about 85 minutes on two, bounded at 165 CPU-minutes; the ten supply runs are
+most of it (`doc/notes/supply_run_time.md`).
+
 ## 5. Repository
 
 | Folder | Contents |
