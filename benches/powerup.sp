@@ -32,4 +32,8 @@ Cload  vout 0 {cload}
 .meas tran vout_end  find v(vout) at=3.5u
 .meas tran vdd_end   find v(vdd)  at=3.5u
 .meas tran vout_dv_v param='abs(vout_end-vdd_end)'
+
+* discharge gate from the level shifter, once VDD has settled
+.meas tran gate_max_v max  v(xgwabs.g) from=1.2u to=3.5u
+.meas tran gate_v     find v(xgwabs.g) at=3.5u
 .end
