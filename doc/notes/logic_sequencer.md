@@ -61,7 +61,7 @@ The subcircuit was simulated once in plain ngspice at the ss corner, 1.35 V and 
 | dis    | 1.46 ns     | 0.73 ns      |
 | ready  | 0.87 ns     | 0.81 ns      |
 
-The VDD current averaged over that run was 3.7 uA (clock pins driven by the ideal clock source). No self-checking bench or Icarus reset test exists yet.
+The VDD current averaged over that run was 3.7 uA (clock pins driven by the ideal clock source). The self-checking bench and the Icarus reset test are described in `logic_bench.md`.
 
 ## 5. Synthesis issues
 
