@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # Yosys's abc hangs on a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all deps layout sim test pytest signoff crossings clean
+.PHONY: all deps layout sim flow test pytest signoff crossings clean
 
 all: build/rtl/sequencer.spice build/benches/hv_saves.spice layout
 
@@ -56,6 +56,10 @@ build/benches/hv_saves.spice: $(wildcard ip/*.spice) benches/supply.sp build/rtl
 # ----------------------------------------------------------------------------
 sim: all
 	$(SIGNOFF) sim signoff/gwabs.toml supply --corner tt
+
+# Sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) benches/flow.py
 
 # pinned Python packages, so that a fresh machine can run the tests
 deps:
