@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # Yosys's abc hangs on a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all deps layout sim logic test pytest signoff crossings clean
+.PHONY: all deps layout sim logic flow test pytest signoff crossings clean
 
 all: build/rtl/sequencer.spice build/benches/hv_saves.spice layout
 
@@ -61,6 +61,10 @@ sim: all
 logic: build/rtl/sequencer.v
 	mkdir -p build/logic
 	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py
+
+# Sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) benches/flow.py
 
 # pinned Python packages, so that a fresh machine can run the tests
 deps:
