@@ -43,8 +43,12 @@ tree. The port constraints are given in the following table.
 | en | 5 ns max delay to the synchroniser, no hold check | buf_2 |
 | rst_n | false path | buf_2 |
 | run | output delay 27.303 ns (3 ns budget), 0 ns min | 10 fF |
-| dis | output delay 27.303 ns (3 ns budget), 0 ns min | 50 fF |
-| ready | output delay 27.303 ns (3 ns budget), 0 ns min | 5 fF |
+| dis | output delay 15.152 ns (half a cycle), 0 ns min | 50 fF |
+| ready | output delay 15.152 ns (half a cycle), 0 ns min | 5 fF |
+
+Only run has a 3 ns budget, because the clock generator's gate takes it at the edge after
+next. dis acts two cycles after run falls and drives no clocked input, and the SoC samples
+ready at its next edge, so both have half a cycle.
 
 The en input is asynchronous to clk, so only its wire to the first synchroniser flop is bounded.
 rst_n is released with en low at power-up, when every flop keeps its reset value except
@@ -59,19 +63,13 @@ derate. The slack at each corner is given in the following table.
 
 | Corner | Setup slack | Path | Hold slack | Path |
 |---|---|---|---|---|
-| slow (ss_n40C_1v35) | 0.028 ns | dis$_DFF_PN1_ to dis | 1.474 ns | en_meta to en_sync |
-| fast (ff_n40C_1v65) | 2.419 ns | dis$_DFF_PN1_ to dis | 0.282 ns | en_meta to en_sync |
+| slow (ss_n40C_1v35) | 0.558 ns | run$_DFF_PN0_ to run | 1.495 ns | en_meta to en_sync |
+| fast (ff_n40C_1v65) | 2.533 ns | run$_DFF_PN0_ to run | 0.286 ns | en_meta to en_sync |
 
-The slow-corner output paths are given in the following table.
-
-| Output | Clock at flop | Clock to Q | Inverter | Arrival | Slack |
-|---|---|---|---|---|---|
-| dis | 0.43 ns | 2.02 ns | 0.52 ns (clkinv_4) | 2.97 ns | 0.03 ns |
-| run | 0.43 ns | 2.06 ns | | 2.48 ns | 0.52 ns |
-| ready | 0.43 ns | 2.01 ns | | 2.43 ns | 0.57 ns |
-
-The dis path meets its 3 ns budget with only 28 ps to spare at the slow corner. The `above`
-sample has 11.6 ns of setup slack (slow) and 15.3 ns of hold slack (fast).
+With every output held to 3 ns (the first constraint), the slow corner gave 0.028 ns on dis,
+0.52 ns on run and 0.57 ns on ready, with dis arriving at 2.97 ns through its flop and a clkinv_4.
+With dis and ready at half a cycle, run sets the setup slack, arriving at 2.44 ns against its 3 ns
+budget. The `above` sample has 11.6 ns of setup slack (slow) and 15.3 ns of hold slack (fast).
 
 The layout and run figures are given in the following table.
 
