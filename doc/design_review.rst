@@ -56,7 +56,11 @@ named here without a configuration are in ``signoff/gwabs.toml``.
      - moderate
      - ABOVE settles 0.3 to 2.5 ns after the edge that clocks the ready counter.
      - The sequencer registers ABOVE on the falling edge before counting it.
-     - Not yet covered: the sequencer's self-checking bench and the flow's hold slack.
+     - Row logic_bench (``tb/sequencer_tb.sv``, above toggling every cycle with comparator
+       delays of 0.3 to 2.5 ns, on the RTL and the gate netlist) and row flow_hold, with above
+       constrained 0.3 to 2.5 ns after the rising edge: 11.6 ns of setup slack at the slow
+       corner and 15.3 ns of hold slack at the fast corner (``doc/notes/flow.md``). The
+       zero-delay bench cannot show the race itself, which is the flow's part.
    * - R6
      - moderate
      - Gate delays spread 2.5 to 3.75 times between ss_cold and ff_cold, so 1 ns of non-overlap at
