@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # Yosys's abc hangs on a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all deps layout sim logic flow test pytest signoff crossings clean
+.PHONY: all deps layout sim logic flow test pytest signoff crossings records plots clean
 
 all: build/rtl/sequencer.spice build/benches/hv_saves.spice layout
 
@@ -80,6 +80,13 @@ test: deps
 	$(MAKE) all
 	$(MAKE) pytest
 	$(MAKE) signoff
+
+# Model records over load, supply and mismatch, outside CI (tables in
+# doc/records/, written even when a record row misses)
+records: all
+	$(SIGNOFF) run signoff/records/gwabs_records.toml; status=$$?; \
+	$(PYTHON) -m gwabs.records --runs build/signoff/gwabs_records --out doc/records; \
+	exit $$status
 
 # Block benches at the crossings of the ranges, outside CI (results in
 # doc/notes/crossings.md)

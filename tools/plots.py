@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from gwabs import model  # noqa: E402,F401
+from gwabs import model  # noqa: E402
 from gwabs.raw import read_raw  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -103,15 +103,79 @@ def trip_spread(runs, output):
     save(figure, output)
 
 
+# ----------------------------------------------------------------------------
+# Core current and load regulation
+# ----------------------------------------------------------------------------
+def read_figures(path):
+    figures = {}
+    with open(path) as f:
+        for line in f:
+            name, separator, value = line.strip().partition(" = ")
+            if separator:
+                figures[name] = float(value)
+    return figures
+
+
+def core_current(model_runs, output):
+    figure, axis = plt.subplots(figsize=FIGURE)
+    for corner, vdd, colour in (("ss_cold", 1.35, "tab:orange"), ("ff_cold", 1.65, "tab:red")):
+        path = os.path.join(model_runs, "spec", "model", corner, "command.log")
+        if not os.path.exists(path):
+            sys.exit(f"plots: {path} is missing")
+        figures = read_figures(path)
+        pump = model.Pump(rs=figures["rs_kohm"] * 1e3, k=figures["k"], vsw=figures["vsw_v"],
+                          vdd=vdd, f=33e6)
+        points = sorted((float(name[5:8].replace("v", ".")), value)
+                        for name, value in figures.items()
+                        if re.fullmatch(r"iout_\dv\d_ua", name))
+        points.append((5.0, figures["iout_core_ua"]))
+        vout = np.linspace(vdd, 6.0, 200)
+        axis.plot(vout, [pump.current(v) * 1e6 for v in vout], color=colour, lw=0.9,
+                  label=f"model, {corner} {vdd} V")
+        axis.plot([v for v, _ in points], [i for _, i in points], "o", color=colour, ms=4,
+                  label=f"extracted core, {corner}")
+    axis.set_xlabel("VOUT held (V)")
+    axis.set_ylabel("core current into VOUT (uA)")
+    axis.set_ylim(bottom=0)
+    axis.legend(fontsize=7)
+    axis.grid(lw=0.3)
+    save(figure, output)
+
+
+def load_regulation(table, output):
+    rows = list(csv.DictReader(open(table)))
+    if not rows:
+        sys.exit(f"plots: {table} is empty")
+    figure, axis = plt.subplots(figsize=FIGURE)
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_cold"):
+        for vdd, style in (("1.35", "-"), ("1.65", "--")):
+            picked = [row for row in rows if row["corner"] == corner and row["vdd_v"] == vdd
+                      and row["mean_v"] != "nan"]
+            if picked:
+                axis.plot([float(row["load_ua"]) for row in picked],
+                          [float(row["mean_v"]) for row in picked], style, lw=0.9,
+                          label=f"{corner}, {vdd} V")
+    axis.axhspan(4.85, 5.15, color="grey", alpha=0.1)
+    axis.set_xlabel("load sink (uA)")
+    axis.set_ylabel("mean VOUT, model (V)")
+    axis.legend(fontsize=6, ncol=2)
+    axis.grid(lw=0.3)
+    save(figure, output)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", default="build/signoff/gwabs")
+    parser.add_argument("--model-runs", default="build/signoff/gwabs.sim.model")
+    parser.add_argument("--records", default="doc/records/load_regulation.csv")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
 
     rise(args.runs, os.path.join(args.out, "rise.png"))
     ripple(args.runs, os.path.join(args.out, "ripple.png"))
     trip_spread(args.runs, os.path.join(args.out, "trip_spread.png"))
+    core_current(args.model_runs, os.path.join(args.out, "core_current.png"))
+    load_regulation(args.records, os.path.join(args.out, "load_regulation.png"))
 
 
 if __name__ == "__main__":
