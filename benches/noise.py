@@ -13,7 +13,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from gwabs.model import comparator_noise  # noqa: E402
+from gwabs.model import comparator_noise_spectrum  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -164,7 +164,7 @@ def main():
                        ("ratio_result", "pair_result"))
     frequency, density = read_density(os.path.join(folder, "density.txt"))
 
-    sigma_vout = comparator_noise(frequency, density, t_int)
+    sigma_vout = comparator_noise_spectrum(frequency, density, t_int)
     sigma_input = sigma_vout / bias["ratio_result"]
 
     print(f"integration_ns = {t_int * 1e9:.3f}")

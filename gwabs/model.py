@@ -278,3 +278,28 @@ def comparator_noise_sigma(density, integration_time):
     if density < 0:
         raise ModelError(f"density must not be negative: {density!r}")
     return density / math.sqrt(2 * _number(integration_time, "integration_time", positive=True))
+
+
+def comparator_noise_spectrum(frequency, density, integration_time):
+    """Estimated input-referred sigma of one decision from a .noise spectrum, V.
+
+    sigma^2 is the integral of density^2 |sinc(f T)|^2 over the spectrum's band,
+    so flicker noise below 1 / T counts in full and white noise above it falls
+    away. For a flat density over a wide band it is density / sqrt(2 T).
+    """
+    period = _number(integration_time, "integration_time", positive=True)
+    if len(frequency) != len(density) or len(frequency) < 2:
+        raise ModelError("the spectrum needs two or more (frequency, density) points")
+    points = [(_number(f, "frequency", positive=True), _number(d, "density"))
+              for f, d in zip(frequency, density)]
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise ModelError("the spectrum's frequencies must rise")
+    if any(d < 0 for _, d in points):
+        raise ModelError("a noise density must not be negative")
+
+    def power(f, d):
+        x = math.pi * f * period
+        return d * d * (math.sin(x) / x) ** 2
+
+    total = sum((b[0] - a[0]) * (power(*a) + power(*b)) / 2 for a, b in zip(points, points[1:]))
+    return math.sqrt(total)

@@ -16,7 +16,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 def write_run(base, bench, folder, text):
     path = base / "spec" / bench / folder
     path.mkdir(parents=True)
-    (path / "command.log").write_text(text)
+    (path / ("post.log" if bench == "supply" else "command.log")).write_text(text)
 
 
 def fit_text(rs_kohm, k, vsw, rise=1.5):
@@ -101,9 +101,26 @@ def test_yield_counts_both_orders(tmp_path):
         for n, rise in enumerate((1.8, 2.7), start=1):
             write_run(base, "model", f"ss_cold_vdd_1.35_sample_{n}",
                       fit_text(10, 1.0, 0.0, rise=rise))
+        write_run(base, "model", "ss_cold_vdd_1.35", fit_text(10, 1.0, 0.0, rise=1.5))
+        write_run(base, "supply", "ss_cold_vdd_1.35", "t_rise_us = 2.0\n")
         default = {"ss_cold": 1.35}
         rises, means = records.yield_grid(records.bench_runs(base, "model", default),
-                                          records.bench_runs(base, "trip", default), pumps)
-        assert sorted(rises["ss_cold", 1.35]) == [1.8, 2.7]
+                                          records.bench_runs(base, "trip", default),
+                                          records.bench_runs(base, "supply", default, log="post.log"),
+                                          pumps)
+        # model rise against the model without mismatch, scaled to the supply's 2.0 us
+        assert sorted(rises["ss_cold", 1.35]) == [pytest.approx((1.8, 2.4)),
+                                                  pytest.approx((2.7, 3.6))]
         values = sorted(means["ss_cold", 1.35])
         assert values[0] < 4.85 < values[1]
+
+
+def test_sample_without_nominal_fails(tmp_path):
+    write_run(tmp_path, "model", "ss_cold_vdd_1.35_sample_1", fit_text(10, 1.0, 0.0, rise=1.8))
+    write_run(tmp_path, "trip", "ss_cold_sample_1", trip_text(4.98))
+    write_run(tmp_path, "supply", "ss_cold_vdd_1.35", "t_rise_us = 2.0\n")
+    default = {"ss_cold": 1.35}
+    with pytest.raises(records.RecordError):
+        records.yield_grid(records.bench_runs(tmp_path, "model", default),
+                           records.bench_runs(tmp_path, "trip", default),
+                           records.bench_runs(tmp_path, "supply", default, log="post.log"), {})
