@@ -85,7 +85,9 @@ named here without a configuration are in ``signoff/gwabs.toml``.
      - moderate
      - A straight-line model fitted away from 5.0 V predicts 20 uA where the pump gives 35 uA.
      - The model takes the smaller of a threshold-limited current and the straight line.
-     - Not yet covered: the model and the row model_agreement.
+     - Row model_agreement at every corner: the model bench fits the extracted core driven by the
+       clock generator at VOUT 2.0, 3.0 and 5.5 V and predicts 5.0 V within -7.2 to +1.3 %
+       (``doc/notes/model.md``).
    * - S1
      - serious
      - The supply and model benches include the schematic pump core, so a drawn core with 0.2 pF

@@ -123,11 +123,25 @@ steep upper part of a curved characteristic, and its intercept V_oc lies above
 the open-circuit voltage of an ideal pump.
 
 The model's rise at ss_cold (1.34 us) is well short of the whole supply's
-2.157 us in CI. The model integrates the held-VOUT currents into 20 pF alone,
-without the reservoirs' own charge or the cycles between enable and the first
-pump edge, and the difference was not broken down further. No row uses the
-model's rise. The ff_cold current into 5.0 V is 119 uA with the
-clock generator and the extracted core.
+2.157 us in CI. The model integrates the held-VOUT currents into 20 pF alone.
+Three parts of the difference were estimated with the ss_cold parameters
+above, outside the model:
+
+- The reservoirs' own charge. A ladder of four stages, each giving
+  min(limit, (V_in + k VDD - V_out) / R_s), with 2 pF on V1 to V3 and
+  integrated in time, rises in 1.45 us, 8 % more than the model.
+- The cycles from enable to the first pump edge (two synchroniser flops and
+  START), about 0.12 us.
+- The rest, about 0.55 us, is the transistors' own. In the supply run at
+  ss_cold and 1.35 V (CI, extracted core) V2 and V3 lag an even split of
+  VOUT - VDD by 0.13 to 0.26 V while VOUT passes 3 to 4.5 V, and the supply
+  delivers 62, 53, 38.5 and 34 uA (20 pF dV/dt plus sink and divider) at
+  VOUT 2.0, 3.0, 4.0 and 4.5 V, about 30 % below the held-VOUT currents.
+
+No row uses the model's rise. The records (`make records`) use it only for
+the spread under mismatch, scaled to the supply run without mismatch. The
+ff_cold current into 5.0 V is 119 uA with the clock generator and the
+extracted core.
 
 ## 5. Run time
 
