@@ -8,8 +8,11 @@ core bench: four-stage pump core into VOUT held at 5.0 V
 .param thalf = '0.5/fclk'
 .param t0    = 2n
 .param tedge = 0.3n
-.param ncyc  = 60
-.param navg  = 20
+* 24 cycles with the last 4 averaged at a 0.1 ns step gave the current of 60
+* cycles with the last 20 at 50 ps within 0.3 % (ss_cold, ff_cold), in about
+* a third of the time.
+.param ncyc  = 24
+.param navg  = 4
 .param tstop = 't0 + ncyc*tper'
 .param tavg  = 't0 + (ncyc-navg)*tper'
 .param vhold = 5.0
@@ -50,7 +53,7 @@ XCORE VDD VOUT PH0 PH1 PH2 PH3 VSS pump_core
 * Only the inner nodes start near their operating point, as in corecurve.
 .ic v(xcore.v1)={vdd+vstep} v(xcore.v2)={vdd+2*vstep} v(xcore.v3)={vdd+3*vstep}
 .save i(vout) i(vsup) v(xcore.v1) v(xcore.v2) v(xcore.v3)
-.tran 50p {tstop}
+.tran 100p {tstop}
 
 .csparam tavg  = {tavg}
 .csparam tstop = {tstop}

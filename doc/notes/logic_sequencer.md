@@ -37,7 +37,7 @@ The outputs `run`, `dis` and `ready` are flop outputs, decoded from the next sta
 
 ## 3. Implementation
 
-`tools/synth.ys` maps the RTL onto the typical Liberty file of sky130_fd_sc_hd with `dfflibmap` and `abc`, keeps the low-power flow cells (`lpflow_*`) out of the netlist, and writes `build/rtl/sequencer.v`. `tools/sequencer_spice.py` turns that netlist into `build/rtl/sequencer.spice`, taking each cell's port order from the kit's `sky130_fd_sc_hd.spice`. The deck that includes the subcircuit must also include that kit file.
+`tools/synth.tcl` maps the RTL onto the typical Liberty file of sky130_fd_sc_hd with `dfflibmap` and `abc`, keeps the low-power flow cells (`lpflow_*`) out of the netlist, and writes `build/rtl/sequencer.v`. `tools/sequencer_spice.py` turns that netlist into `build/rtl/sequencer.spice`, taking each cell's port order from the kit's `sky130_fd_sc_hd.spice`. The deck that includes the subcircuit must also include that kit file.
 
 The netlist contains the cells listed below.
 

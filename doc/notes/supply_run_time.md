@@ -56,3 +56,11 @@ pump core's spec had finished by then. Its CPU time was not read; two CPUs
 for 82.4 minutes bound it at 165 CPU-minutes, and a 2-core machine finishes
 CI in about 85 minutes, inside the 120-minute limit. The figure is to be
 measured again on a whole run when the model and flow benches join CI.
+
+The core bench of `signoff/pump_core.toml` runs at four corners and again at
+four under the planted driver fault. It was cut from 60 cycles (the last 20
+averaged, 50 ps step) to 24 cycles (the last 4, 0.1 ns step), the setting the
+model bench uses (`model.md`). `signoff sim signoff/pump_core.toml core
+--corner ss_cold,ff_cold` on the extracted core gave 38.436 and 121.86 uA
+against 38.324 and 121.76 uA, and took 83 s of CPU for both corners against
+286 s, with the records runs loading the machine at the same time.
