@@ -81,6 +81,15 @@ test: deps
 	$(MAKE) pytest
 	$(MAKE) signoff
 
+# Datasheet curves from a finished signoff run, outside CI. RUNS names the
+# supply and trip runs, MODEL_RUNS the model bench at ss_cold and ff_cold.
+RUNS       ?= build/signoff/gwabs
+MODEL_RUNS ?= build/signoff/gwabs.sim.model
+plots: doc/pump_core_layout.png
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r doc/requirements.txt
+	$(PYTHON) tools/plots.py --runs $(RUNS) --model-runs $(MODEL_RUNS) \
+	    --records doc/records/load_regulation.csv --out doc
+
 # Model records over load, supply and mismatch, outside CI (tables in
 # doc/records/, written even when a record row misses)
 records: all

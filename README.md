@@ -97,16 +97,21 @@ row of the specification. Its last line is the verdict, and only SIGNOFF PASS is
 run that ends SIGNOFF OPEN has every failure listed in `signoff/pending`, which is the one list of
 unmet figures and parts not yet built.
 
-    make          # synthesise the sequencer, draw and extract the pump core, and write the
-                  # save list of the 5 V devices
+    make            # synthesise the sequencer, draw and extract the pump core, and write the
+                    # save list of the 5 V devices
+    make sim        # typical supply bench, printing its figures
+    make logic      # sequencer bench and reset test in Icarus
+    make flow       # sequencer through the stock OpenROAD flow
+    make test       # install the pinned Python packages, pytest, then signoff run on each
+                    # configuration (what CI runs)
     make crossings  # block benches at the crossings of the ranges (not in CI)
-    make sim      # typical supply bench, printing its figures
-    make test     # install the pinned Python packages, pytest, then signoff run on each
-                  # configuration (what CI runs)
+    make records    # model records over load, supply and mismatch (not in CI)
+    make plots      # datasheet curves from finished runs (not in CI)
 
-Other tools used: ngspice, Yosys (with read_slang), Magic, Netgen, KLayout and Python 3. The
-Python packages (numpy, pytest, gdstk) are pinned in `requirements.txt`, and `make test` installs
-them. The kit is found through `$PDK_ROOT`.
+Other tools used: ngspice, Yosys (with read_slang), Magic, Netgen, KLayout, Icarus Verilog,
+OpenROAD with the flow scripts in `$FLOW_HOME`, and Python 3. The Python packages (numpy, pytest,
+gdstk) are pinned in `requirements.txt`, and `make test` installs them. `make plots` installs the
+pinned matplotlib of `doc/requirements.txt`. The kit is found through `$PDK_ROOT`.
 
 A whole CI run took 40 minutes on eight CPUs (217 CPU-minutes, inflated by eight ngspice runs
 sharing memory) and about 85 minutes on two, bounded at 165 CPU-minutes; the ten supply runs are
@@ -118,10 +123,12 @@ most of it (`doc/notes/supply_run_time.md`).
 |---|---|
 | ip/ | block subcircuits and the top level |
 | rtl/ | sequencer |
-| benches/ | ngspice decks and the trip command |
-| gwabs/ | raw-file reader and the supply measurements |
+| tb/ | sequencer testbench and reset test (Icarus) |
+| benches/ | ngspice decks and the trip, noise, model, logic and flow commands |
+| gwabs/ | raw-file reader, supply measurements, the model and its records |
 | layout/ | gdstk script of the pump core and the script of its picture |
-| tools/ | Yosys script and the kit-cell netlist writer |
-| signoff/ | configurations, locked limits and the pending list; crossings/ holds the configuration that `make crossings` runs |
+| flow/ | OpenROAD flow script, settings and constraints of the sequencer |
+| tools/ | Yosys script, kit-cell netlist writer and the datasheet plot script |
+| signoff/ | configurations, locked limits and the pending list; crossings/ and records/ hold the configurations that `make crossings` and `make records` run |
 | tests/ | pytest tests, cases/ written here, fixtures/ from elsewhere, faults/ |
-| doc/ | design review table, design notes and the layout picture |
+| doc/ | datasheet and its curves, design review table, design notes, model records |
