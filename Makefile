@@ -82,9 +82,9 @@ test: deps
 	$(MAKE) signoff
 
 # Datasheet curves from a finished signoff run, outside CI. RUNS names the
-# supply and trip runs, MODEL_RUNS the model bench at ss_cold and ff_cold.
+# supply, trip and model runs (the model bench at ss_cold and ff_cold).
 RUNS       ?= build/signoff/gwabs
-MODEL_RUNS ?= build/signoff/gwabs.sim.model
+MODEL_RUNS ?= $(RUNS)
 plots: doc/pump_core_layout.png
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r doc/requirements.txt
 	$(PYTHON) tools/plots.py --runs $(RUNS) --model-runs $(MODEL_RUNS) \

@@ -166,7 +166,7 @@ def load_regulation(table, output):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", default="build/signoff/gwabs")
-    parser.add_argument("--model-runs", default="build/signoff/gwabs.sim.model")
+    parser.add_argument("--model-runs", default="build/signoff/gwabs")
     parser.add_argument("--records", default="doc/records/load_regulation.csv")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
