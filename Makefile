@@ -94,7 +94,8 @@ plots: doc/pump_core_layout.png
 # doc/records/, written even when a record row misses)
 records: all
 	$(SIGNOFF) run signoff/records/gwabs_records.toml; status=$$?; \
-	$(PYTHON) -m gwabs.records --runs build/signoff/gwabs_records --out doc/records; \
+	$(PYTHON) -m gwabs.records --runs build/signoff/gwabs_records --out doc/records \
+	    --source "make records, $$(date -u +%F)"; \
 	exit $$status
 
 # Block benches at the crossings of the ranges, outside CI (results in

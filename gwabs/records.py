@@ -200,7 +200,9 @@ def write_regulation(rows, folder, source):
              f"The model's pump at each corner and supply end was fitted to the extracted core "
              f"driven by the clock generator ({source}). Each row is the model at VOUT held near "
              f"the corner's nominal trip point, with the 20 pF load, the given sink and the "
-             f"divider's 2.5 uA. The rise runs from VDD to 4.9 V. The status names every figure "
+             f"divider's 2.5 uA. The rise runs from VDD to 4.9 V and is the model's own, which is "
+             f"30 to 40 % shorter than the transistors' (doc/notes/model.md). The status names "
+             f"every figure "
              f"outside the specification's limits (mean 4.85 to 5.15 V, ripple 250 mV, rise "
              f"2.5 us), which apply at 10 uA.", "",
              "| Corner | VDD (V) | Sink (uA) | Pump at trip (uA) | Mean VOUT (V) | Ripple (mV) "

@@ -1,0 +1,205 @@
+# GWABS 5.0 V, 10 uA charge-pump supply
+
+## 1. Description
+
+GWABS is a regulated 5.0 V supply for the key and calibration memory of a battery-powered
+sub-GHz radio SoC in SKY130. It runs from a 1.35 to 1.65 V cell rail over -20 to 85 C, takes
+a 33 MHz clock and a 1.0 V reference from the SoC, and delivers 10 uA into a 20 pF memory rail.
+Regulation is by clock skipping: a cycle pumps only when the comparator has found VOUT below its
+trip point at that clock edge.
+
+Four pump stages in series lift VDD to VOUT. Each stage precharges its two pump nodes through
+5 V NMOS switches whose gates a boost-clock generator swings between VIN and VIN + VDD, and
+transfers charge out through a cross-coupled 5 V PMOS pair. A local inverter drives the bottom
+plate of each 2.39 pF MIM pump capacitor full-swing, and each node between stages holds a 2 pF
+MIM reservoir. The stage follows "Design of a Low-Area DC-DC Converter for 1.5 V 256 kb eFlash
+Memory IPs" (translated title), section 2 and Fig. 4. A four-phase clock generator, a
+res_high_po divider into a StrongARM comparator, a sequencer in sky130_fd_sc_hd cells, a latching
+level shifter and a 5 V discharge PMOS complete the supply.
+
+```
+ CLK 33 MHz --+-------------------------> clkgen ==PH0..PH3==> pump_core ==> VOUT --+-- 20 pF
+              |                            ^    ^             (4 x pump_stage)     +-- 10 uA
+              +--> comparator --BELOW------+    | RUN                              |
+              |     ^      ^   \                |                                  |
+              |   VREF    TAP   +--ABOVE--> sequencer <-- EN, RST_N                 |
+              |   1.0 V    ^                ^   |  \--> READY                       |
+              |            +--- divider <---|---|----------------------------------+
+              +-----------------------------+   +--DIS--> level_shifter --G--> discharge (VOUT to VDD)
+```
+
+Every figure in this datasheet names the run that made it and says whether it comes from the
+model, the schematic or the extracted layout. In every supply, power-up and model run the pump
+core is the netlist extracted from its layout in the same run, and the other blocks are
+schematics with junction areas and estimated wire loads. Such runs are labelled "extracted
+core" below.
+
+## 2. Pins
+
+The top level is the subcircuit `gwabs` in `ip/gwabs.spice`, whose pins are listed in the
+following table.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDD | supply | 1.35 to 1.65 V | cell rail, supplies every block and the pump |
+| VSS | supply | 0 V | ground |
+| VOUT | output | 5.0 V | regulated output, returned to VDD while disabled |
+| CLK | input | VDD | 33 MHz clock, rising edge samples the comparator |
+| VREF | input | 1.0 V | reference, compared with VOUT / 5 |
+| EN | input | VDD | enable, asynchronous to CLK, synchronised by two flops |
+| RST_N | input | VDD | asynchronous reset, active low, into the off state |
+| READY | output | VDD | high once VOUT is in regulation |
+
+## 3. Operating conditions
+
+The supply is specified over the conditions in the following table, which are the four locked
+corners of `signoff/gwabs.limits.toml` and the ranges between them.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.35 | 1.5 | 1.65 | V |
+| Temperature | -20 | 27 | 85 | C |
+| CLK frequency | | 33 | | MHz |
+| VREF | | 1.0 | | V |
+| VREF source impedance (tested) | | 10 kOhm with 1 pF | | |
+| Load current (specified) | | 10 | | uA |
+| Load capacitance (specified) | | 20 | | pF |
+
+The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.35 V, -20 C), ss_hot (ss, 1.35 V, 85 C) and
+ff_cold (ff, 1.65 V, -20 C). The slow corners take resistors high and MIM capacitance low, and
+ff_cold the opposite. Supply rows also run each corner at 1.35 and 1.65 V.
+
+## 4. Electrical characteristics
+
+The figures below come from one clean-clone CI run of `.ci/run` (SECTION_CI_RUN). Each is the
+worst over the corners and supplies that its row names, with the point where it occurs. The
+10 uA sink and 20 pF load apply throughout, and no figure is trimmed.
+
+TABLE_ELECTRICAL
+
+The pump core's own configuration, `signoff/pump_core.toml`, gives the figures in the following
+table from the same CI run, on the extracted core alone.
+
+TABLE_CORE
+
+The records in the following table come from the model and from longer runs outside CI (`make
+records`, `doc/records/`).
+
+TABLE_RECORDS
+
+## 5. Sequencer timing
+
+The sequencer's events are given in the following table, counted in CLK rising edges. They
+follow from `rtl/sequencer.sv` and are checked by the self-checking bench (`tb/sequencer_tb.sv`,
+row logic_bench) on the RTL and on the gate netlist.
+
+| Event | Timing |
+|---|---|
+| EN rising to the discharge switch released (dis falls) | third rising edge that sees EN high (two synchroniser flops) |
+| dis falling to the pump started (run rises) | one cycle |
+| run rising to VOUT = 4.9 V | the rise time of section 4 less about 0.12 us |
+| READY rising | on the edge that counts the eighth comparator sample with VOUT above the trip point, counted since START (the samples need not be consecutive) |
+| EN falling to the pump stopped (run falls) | third rising edge that sees EN low, with READY falling on the same edge |
+| run falling to the discharge switch on (dis rises) | two cycles, so the clock has stopped in its rest state first |
+| RST_N low | every output to its off state at once (run and READY low, dis high) |
+
+An EN pulse that spans one rising edge of the synchroniser gives one pumped cycle and a full
+exit, and a pulse that no edge sees is ignored. RST_N must be released while EN is low. The
+flow (`flow/`, rows flow_setup, flow_hold and flow_route) times the sequencer at ss_n40C_1v35
+and ff_n40C_1v65 with a 5 % derate: TABLE_FLOW.
+
+## 6. Stability and start-up
+
+GWABS has no linear feedback amplifier. The regulation loop is a bang-bang loop: the comparator
+decides once a cycle, and a pumped cycle steps VOUT by (I_pump - I_load) / (f C_L), so the loop
+settles into a limit cycle of one or a few pumped cycles followed by skipped cycles while the
+load discharges VOUT. That limit cycle is the ripple, which the row ripple holds at every corner
+at 1.65 V, where the step is largest. The gate row (gate_decisions) shows at every corner that
+the clock generator pumps exactly the cycles that BELOW requests, and the skip row (skip_step)
+that VOUT does not step when the pump stops. Ripple at ff_cold and 1.65 V is one pumped cycle of
+about 145 mV and a droop of about 9 skipped cycles (figure 2).
+
+The level shifter is a latch supplied from VOUT, and its state at power-up decides the discharge
+switch. With RST_N held low during power-up, dis is high from the first edge at which the
+sequencer's flops have supply, so the shifter's pull-down on G wins and the discharge PMOS
+holds VOUT at VDD. The power-up bench ramps VDD from 0 in 1 us with EN low and RST_N released
+0.4 us after VDD settles. TABLE_STARTUP
+
+The comparator and the clock generator hold no state from one cycle to the next beyond their
+flops, which RUN and the sequencer's reset set. The clock generator rests with both pump caps up
+and both precharges off whenever RUN is low.
+
+## 7. Typical curves
+
+The curves are written by `tools/plots.py` (`make plots`) from the runs named under each.
+
+![Rise](rise.png)
+
+Figure 1. VOUT from enable at each corner's supply (tt 1.5 V, ss_cold and ss_hot 1.35 V,
+ff_cold 1.65 V). Supply runs of CURVE_RUN, extracted core.
+
+![Ripple](ripple.png)
+
+Figure 2. VOUT in the regulation window at ff_cold and 1.65 V. Supply run of CURVE_RUN,
+extracted core.
+
+![Core current](core_current.png)
+
+Figure 3. Pump core current into a held VOUT, driven by the clock generator, at ss_cold and
+ff_cold: the extracted core's points (the model bench's fit points and its 5.0 V point) and the
+model's line. MODEL_RUN.
+
+![Trip spread](trip_spread.png)
+
+Figure 4. Trip point shift referred to VOUT over the 30 fixed-seed mismatch samples of the
+divider and comparator at ss_cold. Trip runs of CURVE_RUN, schematic.
+
+![Load regulation](load_regulation.png)
+
+Figure 5. Mean VOUT against the load sink from the model, with its parameters fitted at each
+corner and supply end (`make records`, `doc/records/load_regulation.md`). The specification's
+limits hold at 10 uA.
+
+![Pump core layout](pump_core_layout.png)
+
+Figure 6. The pump core as drawn by `layout/pump_core.py`, 36,098 um2.
+
+## 8. Application notes
+
+Reference. VREF sets VOUT as 5 VREF plus about half a pump step. The comparator's input pair
+draws only switching charge from VREF, and the benches drive it through 10 kOhm with 1 pF to
+ground, which absorbs the kickback. A noisier or higher-impedance reference moves the trip point
+by its own error times five.
+
+Clock. CLK must be a free-running 33 MHz clock with clean edges while EN is high and for two
+cycles after EN falls, so the sequencer can stop the pump and turn on the discharge switch. The
+comparator, the clock generator and the sequencer share CLK without a clock tree. The phases
+start about 4 ns after the rising edge at ss_cold. A clock slower than 33 MHz lowers the pump
+current in proportion and lengthens the rise.
+
+Load. The specification's figures hold with 10 uA and 20 pF. A larger load capacitance lowers
+the step per cycle and the ripple and lengthens the rise in proportion. The load records of
+`doc/records/load_regulation.md` give the model's mean VOUT, ripple and rise from 0 to 30 uA.
+While disabled, VOUT is held at VDD through the discharge PMOS, which carries the sink and the
+divider with less than 0.1 V of drop.
+
+## 9. Not run and limitations
+
+The following were not run or are not covered, and each is stated here so that no figure above is
+read beyond its run.
+
+- Periodic noise. ngspice has no periodic noise analysis and its devices are silent in transient,
+  so the comparator's noise is an estimate from `.noise` at the integration bias over the
+  integration window (section 4), not a simulation of the clocked circuit.
+- The vertical NPN of review T5. During the rise a pump node falls below its VIN, and the
+  precharge NMOS's n+ to p-well junction is forward-biased by JUNCTION_FIGURES. With the deep
+  n-well on the stage output this junction is the emitter of a vertical NPN that returns charge
+  from the stage output. Neither the schematic nor the extraction models that device, so its
+  effect on the rise and the substrate is not simulated.
+- Mismatch. The 30-sample mismatch run covers the divider and comparator (trip point). Pump
+  mismatch enters only the model's records. No supply run is simulated with mismatch.
+- Layout. Only the pump core is drawn and extracted. The other blocks are schematics with
+  estimated wire loads, and the top level has no layout.
+- The model's rise. The model's rise from held-VOUT currents is 30 to 40 % shorter than the
+  transistors' (`doc/notes/model.md`), so no row uses it and the records scale it.
+- The negative pump for an erase rail, from the same stage, is later work.
