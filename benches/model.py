@@ -2,16 +2,15 @@
 # ----------------------------------------------------------------------------
 # model.py - pump model fitted to the core and clock generator
 # ----------------------------------------------------------------------------
-import math
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from gwabs import model  # noqa: E402
+from gwabs.ngspice import RunError, run_deck  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -110,42 +109,11 @@ echo "ibefore_ua = $&ibefore_ua"
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def read_figures(log, names):
-    """Figures printed as "name = number"; a missing or garbled one is an error."""
-    figures = {}
-    for name in names:
-        found = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
-        if len(found) != 1:
-            raise ValueError(f"{name} printed {len(found)} times")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise ValueError(f"{name} is not a number: {found[0]!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite: {found[0]!r}")
-        figures[name] = value
-    return figures
-
-
 def simulate(folder, text):
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ngbehavior=hsa\n")
-    with open(os.path.join(folder, "deck.sp"), "w") as f:
-        f.write(text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                            text=True, env=os.environ | {"SPICE_USERINIT_DIR": folder})
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "deck.log"), "w") as f:
-        f.write(log)
-    if result.returncode != 0:
-        sys.exit(f"model: ngspice failed in {folder} (exit {result.returncode})")
-    if re.search(r"failed!|^Error|aborted|Warning: .*not found", log, re.MULTILINE | re.IGNORECASE):
-        sys.exit(f"model: ngspice reported an error in {folder}/deck.log")
     try:
-        return read_figures(log, ("iout_ua", "ivdd_ua", "ibefore_ua"))
-    except ValueError as error:
-        sys.exit(f"model: {folder}/deck.log: {error}")
+        return run_deck(folder, text, ("iout_ua", "ivdd_ua", "ibefore_ua"))
+    except RunError as error:
+        sys.exit(f"model: {error}")
 
 
 def main():

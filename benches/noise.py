@@ -6,14 +6,13 @@
 # transient, so the figure is an estimate: the input-referred density from
 # .noise at the integration bias, over the integration window of a decision.
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from gwabs.model import comparator_noise_spectrum  # noqa: E402
+from gwabs.ngspice import RunError, bench_setting, run_deck  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -110,28 +109,10 @@ wrdata density.txt inoise_spectrum
 
 def run(work, name, text, keys):
     folder = os.path.join(work, name)
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ngbehavior=hsa\n")
-    with open(os.path.join(folder, "deck.sp"), "w") as f:
-        f.write(text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "deck.log"), "w") as f:
-        f.write(log)
-    if result.returncode != 0:
-        sys.exit(f"noise: ngspice failed in {folder} (exit {result.returncode})")
-    if re.search(r"failed!|^Error|aborted", log, re.MULTILINE):
-        sys.exit(f"noise: ngspice reported an error in {folder}/deck.log")
-
-    values = {}
-    for key in keys:
-        match = re.search(rf"^{key} = (\S+)", log, re.MULTILINE)
-        if not match:
-            sys.exit(f"noise: no {key} in {folder}/deck.log")
-        values[key] = float(match.group(1))
-    return folder, values
+    try:
+        return folder, run_deck(folder, text, keys)
+    except RunError as error:
+        sys.exit(f"noise: {error}")
 
 
 def read_density(path):
@@ -146,13 +127,8 @@ def read_density(path):
 
 
 def main():
-    env = os.environ
-    work = env["SIGNOFF_DIR"]
-    header = os.path.abspath(env["SIGNOFF_HEADER"])
-    netlist = os.path.abspath(env["SIGNOFF_NETLIST"])
-    vdd = float(env["SIGNOFF_VDD"])
-    vref = float(env["SIGNOFF_VREF"])
-    fclk = float(env["SIGNOFF_FCLK"])
+    work, header, netlist = (bench_setting(name) for name in ("dir", "header", "netlist"))
+    vdd, vref, fclk = (bench_setting(name) for name in ("vdd", "vref", "fclk"))
 
     _, timing = run(work, "window", window_deck(header, netlist, vdd, vref, fclk),
                     ("t_int_result",))

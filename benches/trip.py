@@ -3,9 +3,10 @@
 # trip.py - VOUT trip point of divider and comparator
 # ----------------------------------------------------------------------------
 import os
-import re
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from gwabs.ngspice import RunError, bench_setting, run_deck  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -94,40 +95,16 @@ echo "trip_result = $&trip"
 
 
 def run(work, name, text):
-    folder = os.path.join(work, name)
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ngbehavior=hsa\n")
-    with open(os.path.join(folder, "deck.sp"), "w") as f:
-        f.write(text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "deck.log"), "w") as f:
-        f.write(log)
-    if result.returncode != 0:
-        sys.exit(f"trip: ngspice failed in {folder} (exit {result.returncode})")
-    # any failed measure or simulation error voids the search
-    if re.search(r"failed!|^Error|aborted", log, re.MULTILINE):
-        sys.exit(f"trip: ngspice reported an error in {folder}/deck.log")
-
-    values = {}
-    for key in ("bracket_low", "bracket_high", "trip_result"):
-        match = re.search(rf"^{key} = (\S+)", log, re.MULTILINE)
-        if not match:
-            sys.exit(f"trip: no {key} in {folder}/deck.log")
-        values[key] = float(match.group(1))
-    return values
+    try:
+        return run_deck(os.path.join(work, name), text,
+                        ("bracket_low", "bracket_high", "trip_result"))
+    except RunError as error:
+        sys.exit(f"trip: {error}")
 
 
 def main():
-    env = os.environ
-    work = env["SIGNOFF_DIR"]
-    header = os.path.abspath(env["SIGNOFF_HEADER"])
-    netlist = os.path.abspath(env["SIGNOFF_NETLIST"])
-    vdd = float(env["SIGNOFF_VDD"])
-    vref = float(env["SIGNOFF_VREF"])
-    fclk = float(env["SIGNOFF_FCLK"])
+    work, header, netlist = (bench_setting(name) for name in ("dir", "header", "netlist"))
+    vdd, vref, fclk = (bench_setting(name) for name in ("vdd", "vref", "fclk"))
 
     trips = {}
     for name, nominal in (("sample", False), ("nominal", True)):

@@ -32,6 +32,9 @@ module reset_tb #(
 
   logic clock_running = 1'b0;
 
+  // clock levels held through the reset cases
+  logic held_clock [2] = '{1'b1, 1'bx};
+
   always #(CLK_PERIOD_NS / 2.0) if (clock_running) clk = ~clk;
 
   // ==========================================================================
@@ -151,27 +154,18 @@ module reset_tb #(
     restart_clock();
     run_supply();
 
-    // clock stopped high
-    begin_case("clock held high");
-    scramble();
-    hold_clock(1'b1);
-    assert_reset();
-    #(CLK_PERIOD_NS) sample_outputs();
-    restart_clock();
-    sample_cycles(2);
-    release_reset(1'b0);
-    run_supply();
-
-    // clock unknown until its source starts
-    begin_case("clock unknown");
-    scramble();
-    hold_clock(1'bx);
-    assert_reset();
-    #(CLK_PERIOD_NS) sample_outputs();
-    restart_clock();
-    sample_cycles(2);
-    release_reset(1'b0);
-    run_supply();
+    // clock stopped high, then unknown until its source starts
+    foreach (held_clock[i]) begin
+      begin_case(held_clock[i] === 1'bx ? "clock unknown" : "clock held high");
+      scramble();
+      hold_clock(held_clock[i]);
+      assert_reset();
+      #(CLK_PERIOD_NS) sample_outputs();
+      restart_clock();
+      sample_cycles(2);
+      release_reset(1'b0);
+      run_supply();
+    end
 
     // enable already high at power-up
     begin_case("enable high through reset");

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 import pytest
 
-from gwabs import model
+from gwabs import model, ngspice
 from gwabs.model import ModelError, NotReached, Pump
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -221,9 +221,8 @@ def test_noise_bad_input_fails(density, time):
 # ============================================================================
 
 def test_bench_reads_each_figure_once():
-    bench = load_bench()
     log = "iout_ua = 36.92\nivdd_ua = 298.4\n"
-    assert bench.read_figures(log, ("iout_ua", "ivdd_ua")) == {"iout_ua": 36.92, "ivdd_ua": 298.4}
+    assert ngspice.read_figures(log, ("iout_ua", "ivdd_ua")) == {"iout_ua": 36.92, "ivdd_ua": 298.4}
 
 
 @pytest.mark.parametrize("log", ["ivdd_ua = 298.4\n",
@@ -231,8 +230,8 @@ def test_bench_reads_each_figure_once():
                                  "iout_ua = 3x\nivdd_ua = 298.4\n",
                                  "iout_ua = 1\niout_ua = 2\nivdd_ua = 298.4\n"])
 def test_bench_missing_or_garbled_figure_fails(log):
-    with pytest.raises(ValueError):
-        load_bench().read_figures(log, ("iout_ua", "ivdd_ua"))
+    with pytest.raises(ngspice.RunError):
+        ngspice.read_figures(log, ("iout_ua", "ivdd_ua"))
 
 
 def test_bench_node_names():
