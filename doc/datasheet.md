@@ -71,21 +71,56 @@ ff_cold the opposite. Supply rows also run each corner at 1.35 and 1.65 V.
 
 ## 4. Electrical characteristics
 
-The figures below come from one clean-clone CI run of `.ci/run` (SECTION_CI_RUN). Each is the
+The figures below come from one clean-clone CI run of `.ci/run` (the clean-clone CI run of 2026-12-23 on eight CPUs). Each is the
 worst over the corners and supplies that its row names, with the point where it occurs. The
 10 uA sink and 20 pF load apply throughout, and no figure is trimmed.
 
-TABLE_ELECTRICAL
+| Parameter | Row | Condition | Least | Greatest | Limit | Where (worst) |
+|---|---|---|---|---|---|---|
+| Mean VOUT, typical | vout_typical | tt, 1.5 V, 2.5 to 3.5 us after enable | 5.009 V | | 4.85 to 5.15 V | tt |
+| Mean VOUT | vout_mean | every corner, 1.35 and 1.65 V | 4.976 V | 5.025 V | 4.85 to 5.15 V | ss_cold 1.35 V, tt 1.65 V |
+| Rise time, enable to 4.9 V | rise_time | every corner, 1.35 and 1.65 V | 0.865 us | 2.157 us | at most 2.5 us | ss_cold 1.35 V |
+| Ripple, peak to peak | ripple | every corner, 1.65 V | 115 mV | 149 mV | at most 250 mV | ff_cold |
+| Largest 5 V device voltage | device_stress | rise, regulation and exit | 5.01 V | 5.10 V | at most 5.5 V | ff_cold 1.65 V |
+| VOUT - VDD, 2 us after disable | exit | every corner, 1.35 and 1.65 V | 0.005 V | 0.012 V | at most 0.2 V | ss_cold 1.35 V |
+| VDD current in regulation | supply_current | tt, 1.5 V | 107 uA | | at most 180 uA | tt |
+| VOUT - VDD after power-up, EN low | startup | every corner | 0.005 V | 0.013 V | at most 0.2 V | ss_cold |
+| Discharge gate after VDD settles | startup_gate | every corner, power-up | STARTUP_GATE | | at most 0.1 V | |
+| Trip shift over 30 mismatch samples | trip_mismatch | ss_cold, divider and comparator | -34.0 mV | 29.9 mV | within 100 mV | ss_cold |
+| Comparator noise sigma at its input (estimate from .noise) | comparator_noise | every corner | NOISE_LOW | NOISE_HIGH | at most 1 mV | |
+| Model against the extracted core at 5.0 V | model_agreement | every corner | MODEL_LOW | MODEL_HIGH | within 10 % | |
+| Core current into 5.0 V, clock generator driving | pump_current_clk | ss_cold | CLK_CORE | | at least 25 uA | ss_cold |
+| VOUT peak from 1.2 V (stretch) | low_supply | tt, 1.2 V | 4.978 V | | at least 4.9 V | tt |
+| Lowest pump node below its VIN during the rise (record, review T5) | none | supply runs | 0.88 V | 1.19 V | none | ff_cold 1.65 V |
+
+The project's own block rows were met at every corner they name: no runt phase (clk_runts),
+non-overlap 1.08 to 1.64 ns (clk_nonoverlap, clk_nonoverlap_max), shortest precharge pulse
+7.34 ns (clk_precharge), comparator decision for 1 mV within 1.57 ns (comparator_decision), no
+wrong gate decision (gate_decisions), a skip-entry step of -5.4 mV at ff_cold (skip_step) and a
+discharge hold drop of 13 mV at ss_cold (hold_drop). The sequencer's bench found 0 failures
+(logic_bench) and its reset test 0 unknown outputs (logic_reset).
 
 The pump core's own configuration, `signoff/pump_core.toml`, gives the figures in the following
 table from the same CI run, on the extracted core alone.
 
-TABLE_CORE
+| Parameter | Row | Least | Greatest | Limit |
+|---|---|---|---|---|
+| Core current into a held 5.0 V, ideal phases | core_current | CORE_LOW (ss_cold) | CORE_HIGH (ff_cold) | at least 20 uA |
+| Area | | 36,098 um2 | | |
+| Top-plate parasitic of a pump cap | | 1.0 % | | budget 8 % |
+| Bottom-plate parasitic of a pump cap | | 1.6 % | | budget 3 % |
+
+DRC and LVS were clean. The plate parasitics come from the extraction recorded in
+`doc/notes/pump_core_layout.md`.
 
 The records in the following table come from the model and from longer runs outside CI (`make
 records`, `doc/records/`).
 
-TABLE_RECORDS
+| Record | Result | Source |
+|---|---|---|
+| Load regulation, 0 to 30 uA, 1.35 and 1.65 V, every corner | mean VOUT 5.00 to 5.08 V; the model's rise misses 2.5 us only at ss_cold, 1.35 V and 30 uA | model (`doc/records/load_regulation.md`) |
+| Rise under pump mismatch, 10 samples, 1.35 V | 2.150 to 2.177 us at ss_cold, 1.769 to 1.780 us at ss_hot | model spread scaled to the supply run (`doc/records/yield.md`) |
+| Mean VOUT under the trip spread, 30 samples, every corner | 4.982 to 5.094 V, none outside 4.85 to 5.15 V | trip runs and model (`doc/records/yield.md`) |
 
 ## 5. Sequencer timing
 
@@ -106,7 +141,7 @@ row logic_bench) on the RTL and on the gate netlist.
 An EN pulse that spans one rising edge of the synchroniser gives one pumped cycle and a full
 exit, and a pulse that no edge sees is ignored. RST_N must be released while EN is low. The
 flow (`flow/`, rows flow_setup, flow_hold and flow_route) times the sequencer at ss_n40C_1v35
-and ff_n40C_1v65 with a 5 % derate: TABLE_FLOW.
+and ff_n40C_1v65 with a 5 % derate: worst setup slack 0.558 ns (run, slow corner), worst hold slack 0.286 ns (en synchroniser, fast corner) and no routing or DRC violation, on 41 cells (`doc/notes/flow.md`).
 
 ## 6. Stability and start-up
 
@@ -123,7 +158,7 @@ The level shifter is a latch supplied from VOUT, and its state at power-up decid
 switch. With RST_N held low during power-up, dis is high from the first edge at which the
 sequencer's flops have supply, so the shifter's pull-down on G wins and the discharge PMOS
 holds VOUT at VDD. The power-up bench ramps VDD from 0 in 1 us with EN low and RST_N released
-0.4 us after VDD settles. TABLE_STARTUP
+0.4 us after VDD settles. The level shifter's output G stayed below STARTUP_GATE from the time VDD settled, at every corner (row startup_gate), and VOUT settled within 13 mV of VDD (row startup).
 
 The comparator and the clock generator hold no state from one cycle to the next beyond their
 flops, which RUN and the sequencer's reset set. The clock generator rests with both pump caps up
@@ -136,23 +171,23 @@ The curves are written by `tools/plots.py` (`make plots`) from the runs named un
 ![Rise](rise.png)
 
 Figure 1. VOUT from enable at each corner's supply (tt 1.5 V, ss_cold and ss_hot 1.35 V,
-ff_cold 1.65 V). Supply runs of CURVE_RUN, extracted core.
+ff_cold 1.65 V). Supply runs of the clean-clone CI run of 2026-12-23 on eight CPUs, extracted core.
 
 ![Ripple](ripple.png)
 
-Figure 2. VOUT in the regulation window at ff_cold and 1.65 V. Supply run of CURVE_RUN,
+Figure 2. VOUT in the regulation window at ff_cold and 1.65 V. Supply run of the clean-clone CI run of 2026-12-23 on eight CPUs,
 extracted core.
 
 ![Core current](core_current.png)
 
 Figure 3. Pump core current into a held VOUT, driven by the clock generator, at ss_cold and
 ff_cold: the extracted core's points (the model bench's fit points and its 5.0 V point) and the
-model's line. MODEL_RUN.
+model's line. Model bench runs of the clean-clone CI run of 2026-12-23 on eight CPUs.
 
 ![Trip spread](trip_spread.png)
 
 Figure 4. Trip point shift referred to VOUT over the 30 fixed-seed mismatch samples of the
-divider and comparator at ss_cold. Trip runs of CURVE_RUN, schematic.
+divider and comparator at ss_cold. Trip runs of the clean-clone CI run of 2026-12-23 on eight CPUs, schematic.
 
 ![Load regulation](load_regulation.png)
 
@@ -192,7 +227,7 @@ read beyond its run.
   so the comparator's noise is an estimate from `.noise` at the integration bias over the
   integration window (section 4), not a simulation of the clocked circuit.
 - The vertical NPN of review T5. During the rise a pump node falls below its VIN, and the
-  precharge NMOS's n+ to p-well junction is forward-biased by JUNCTION_FIGURES. With the deep
+  precharge NMOS's n+ to p-well junction is forward-biased by 0.88 to 1.19 V in the supply runs (1.01 V at ss_cold and 1.35 V, 1.19 V at ff_cold and 1.65 V, about 0.1 us after enable). With the deep
   n-well on the stage output this junction is the emitter of a vertical NPN that returns charge
   from the stage output. Neither the schematic nor the extraction models that device, so its
   effect on the rise and the substrate is not simulated.
