@@ -81,13 +81,17 @@ point where it occurred.
 | exit | at most 0.2 V | 0.012 V | ss_cold, 1.35 V | met |
 | supply_current | at most 180 uA | 107 uA | tt, 1.5 V | met |
 | startup | at most 0.2 V | 0.013 V | ss_cold | met |
+| startup_gate | at most 0.1 V | 0.20 mV | ff_cold | met |
+| comparator_noise (estimate from .noise) | at most 1 mV | 0.55 mV | ss_hot | met |
+| pump_current_clk | at least 25 uA | 36.87 uA | ss_cold | met |
 | low_supply (stretch) | at least 4.9 V | 4.978 V | tt, 1.2 V | met |
-| model_agreement | within 10 % | MODEL_WORST | MODEL_WHERE | met |
+| model_agreement | within 10 % | -7.19 % | ss_hot | met |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL and gate netlist, Icarus | met |
 | flow_setup, flow_hold, flow_route | at least 0 ns, at least 0 ns, 0 | 0.558 ns, 0.286 ns, 0 | slow, fast | met |
 
 The same run ended SIGNOFF PASS on `signoff/pump_core.toml`: DRC and LVS clean, 36,098 um2, and
-core_current at least 38.25 uA (ss_cold, extracted core, limit 20 uA). The project's own block
+core_current at least 38.44 uA (ss_cold, extracted core, limit 20 uA), and `signoff/gwabs.toml`
+also ended SIGNOFF PASS, with every row met and every planted fault caught. The project's own block
 rows (clock generator timing, gate decisions, skip entry, discharge hold) were met at every
 corner they name. The crossings of the ranges are in `doc/notes/crossings.md`, and every open
 item is in `signoff/pending`. The datasheet, `doc/datasheet.md`, gives every figure with its
@@ -116,9 +120,8 @@ OpenROAD with the flow scripts in `$FLOW_HOME`, and Python 3. The Python package
 gdstk) are pinned in `requirements.txt`, and `make test` installs them. `make plots` installs the
 pinned matplotlib of `doc/requirements.txt`. The kit is found through `$PDK_ROOT`.
 
-A whole CI run took 40 minutes on eight CPUs (217 CPU-minutes, inflated by eight ngspice runs
-sharing memory) and about 85 minutes on two, bounded at 165 CPU-minutes; the ten supply runs are
-most of it (`doc/notes/supply_run_time.md`).
+The last whole CI run took 27.7 minutes on eight CPUs and 160 CPU-minutes in all. The ten supply
+runs are most of it (`doc/notes/supply_run_time.md`).
 
 ## 5. Repository
 

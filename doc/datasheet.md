@@ -85,11 +85,11 @@ worst over the corners and supplies that its row names, with the point where it 
 | VOUT - VDD, 2 us after disable | exit | every corner, 1.35 and 1.65 V | 0.005 V | 0.012 V | at most 0.2 V | ss_cold 1.35 V |
 | VDD current in regulation | supply_current | tt, 1.5 V | 107 uA | | at most 180 uA | tt |
 | VOUT - VDD after power-up, EN low | startup | every corner | 0.005 V | 0.013 V | at most 0.2 V | ss_cold |
-| Discharge gate after VDD settles | startup_gate | every corner, power-up | STARTUP_GATE | | at most 0.1 V | |
+| Discharge gate after VDD settles | startup_gate | every corner, power-up | 0.06 mV | 0.20 mV | at most 0.1 V | ff_cold |
 | Trip shift over 30 mismatch samples | trip_mismatch | ss_cold, divider and comparator | -34.0 mV | 29.9 mV | within 100 mV | ss_cold |
-| Comparator noise sigma at its input (estimate from .noise) | comparator_noise | every corner | NOISE_LOW | NOISE_HIGH | at most 1 mV | |
-| Model against the extracted core at 5.0 V | model_agreement | every corner | MODEL_LOW | MODEL_HIGH | within 10 % | |
-| Core current into 5.0 V, clock generator driving | pump_current_clk | ss_cold | CLK_CORE | | at least 25 uA | ss_cold |
+| Comparator noise sigma at its input (estimate from .noise) | comparator_noise | every corner | 0.42 mV | 0.55 mV | at most 1 mV | ss_hot |
+| Model against the extracted core at 5.0 V | model_agreement | every corner | -7.19 % | +1.33 % | within 10 % | ss_hot |
+| Core current into 5.0 V, clock generator driving | pump_current_clk | ss_cold | 36.87 uA | | at least 25 uA | ss_cold |
 | VOUT peak from 1.2 V (stretch) | low_supply | tt, 1.2 V | 4.978 V | | at least 4.9 V | tt |
 | Lowest pump node below its VIN during the rise (record, review T5) | none | supply runs | 0.88 V | 1.19 V | none | ff_cold 1.65 V |
 
@@ -105,7 +105,7 @@ table from the same CI run, on the extracted core alone.
 
 | Parameter | Row | Least | Greatest | Limit |
 |---|---|---|---|---|
-| Core current into a held 5.0 V, ideal phases | core_current | CORE_LOW (ss_cold) | CORE_HIGH (ff_cold) | at least 20 uA |
+| Core current into a held 5.0 V, ideal phases | core_current | 38.44 uA (ss_cold) | 121.86 uA (ff_cold) | at least 20 uA |
 | Area | | 36,098 um2 | | |
 | Top-plate parasitic of a pump cap | | 1.0 % | | budget 8 % |
 | Bottom-plate parasitic of a pump cap | | 1.6 % | | budget 3 % |
@@ -158,7 +158,7 @@ The level shifter is a latch supplied from VOUT, and its state at power-up decid
 switch. With RST_N held low during power-up, dis is high from the first edge at which the
 sequencer's flops have supply, so the shifter's pull-down on G wins and the discharge PMOS
 holds VOUT at VDD. The power-up bench ramps VDD from 0 in 1 us with EN low and RST_N released
-0.4 us after VDD settles. The level shifter's output G stayed below STARTUP_GATE from the time VDD settled, at every corner (row startup_gate), and VOUT settled within 13 mV of VDD (row startup).
+0.4 us after VDD settles. The level shifter's output G stayed below 0.20 mV from the time VDD settled, at every corner (row startup_gate), and VOUT settled within 13 mV of VDD (row startup).
 
 The comparator and the clock generator hold no state from one cycle to the next beyond their
 flops, which RUN and the sequencer's reset set. The clock generator rests with both pump caps up

@@ -45,6 +45,7 @@ runs at 0.1 ns, about 1,700 devices each.
 |---|---|---|---|---|
 | 2026-12-23, all eight CPUs | 8 | 40.1 | 216.8 | 915 to 1,027 |
 | 2026-12-23, CPUs 0 and 1 (`taskset -c 0,1`) | 2 | 82.4 or more (run cut off, see below) | at most 165 (two CPUs times the wall time) | 724 on average (nine runs read) |
+| 2026-12-23, all eight CPUs, with the model, noise, logic and flow benches and four planted faults | 8 | 27.7 | 159.8 | 712 on average (ten runs) |
 
 The eight-CPU run ran eight ngspice processes at once, and each supply run
 took about a third longer than with two at once, so its CPU time counts the
@@ -64,3 +65,12 @@ model bench uses (`model.md`). `signoff sim signoff/pump_core.toml core
 --corner ss_cold,ff_cold` on the extracted core gave 38.436 and 121.86 uA
 against 38.324 and 121.76 uA, and took 83 s of CPU for both corners against
 286 s, with the records runs loading the machine at the same time.
+
+The last run in the table is the clean-clone CI run of the final commit of the
+model and flow round, timed with `/usr/bin/time` with an empty HOME. Both
+configurations ended SIGNOFF PASS. Its user and system time together were
+9,587 s (159.8 CPU-minutes), under the 180 CPU-minutes that let a 2-core
+machine finish inside 120 minutes. It was not repeated on two CPUs. The ten
+supply runs took 7,123 s of ngspice analysis, against 9,801 s in the first
+eight-CPU run with the same circuit and step. The cause of that difference
+was not looked into.
