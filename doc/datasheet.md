@@ -150,13 +150,13 @@ decides once a cycle, and a pumped cycle steps VOUT by (I_pump - I_load) / (f C_
 settles into a limit cycle of one or a few pumped cycles followed by skipped cycles while the
 load discharges VOUT. That limit cycle is the ripple, which the row ripple holds at every corner
 at 1.65 V, where the step is largest. The gate row (gate_decisions) shows at every corner that
-the clock generator pumps exactly the cycles that BELOW requests, and the skip row (skip_step)
+the clock generator pumps exactly the cycles that BELOW requests, and the skip row (skip_step, at ff_cold)
 that VOUT does not step when the pump stops. Ripple at ff_cold and 1.65 V is one pumped cycle of
 about 145 mV and a droop of about 9 skipped cycles (figure 2).
 
 The level shifter is a latch supplied from VOUT, and its state at power-up decides the discharge
-switch. With RST_N held low during power-up, dis is high from the first edge at which the
-sequencer's flops have supply, so the shifter's pull-down on G wins and the discharge PMOS
+switch. With RST_N held low during power-up, the sequencer's reset holds dis high as soon as its
+flops have supply, so the shifter's pull-down on G wins and the discharge PMOS
 holds VOUT at VDD. The power-up bench ramps VDD from 0 in 1 us with EN low and RST_N released
 0.4 us after VDD settles. The level shifter's output G stayed below 0.20 mV from the time VDD settled, at every corner (row startup_gate), and VOUT settled within 13 mV of VDD (row startup).
 
@@ -208,8 +208,7 @@ by its own error times five.
 
 Clock. CLK must be a free-running 33 MHz clock with clean edges while EN is high and for two
 cycles after EN falls, so the sequencer can stop the pump and turn on the discharge switch. The
-comparator, the clock generator and the sequencer share CLK without a clock tree. The phases
-start about 4 ns after the rising edge at ss_cold. A clock slower than 33 MHz lowers the pump
+comparator, the clock generator and the sequencer share CLK without a clock tree. A clock slower than 33 MHz lowers the pump
 current in proportion and lengthens the rise.
 
 Load. The specification's figures hold with 10 uA and 20 pF. A larger load capacitance lowers
