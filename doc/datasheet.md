@@ -71,9 +71,12 @@ ff_cold the opposite. Supply rows also run each corner at 1.35 and 1.65 V.
 
 ## 4. Electrical characteristics
 
-The figures below come from one clean-clone CI run of `.ci/run` (the clean-clone CI run of 2026-12-23 on eight CPUs). Each is the
-worst over the corners and supplies that its row names, with the point where it occurs. The
-10 uA sink and 20 pF load apply throughout, and no figure is trimmed.
+The figures below come from the clean-clone CI run of `.ci/run` of 2026-12-23 on eight CPUs.
+Each is the worst over the corners and supplies that its row names, with the point where it
+occurs. The 10 uA sink and 20 pF load apply throughout, and no figure is trimmed. The supply,
+power-up and model rows simulate the extracted core with the other blocks as schematics, the
+trip and noise rows simulate the divider and comparator schematics, and the logic rows the RTL
+and the gate netlist in Icarus.
 
 | Parameter | Row | Condition | Least | Greatest | Limit | Where (worst) |
 |---|---|---|---|---|---|---|
