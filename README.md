@@ -64,7 +64,7 @@ junction areas and estimated wire loads.
 
 ## 3. Results
 
-The figures below come from the CI run of `.ci/run` on 2026-12-23, in a fresh clone with an
+The figures below come from the last CI run of `.ci/run` on 2026-12-23, in a fresh clone with an
 empty HOME. The pump core was extracted from its layout in that run and every other block was
 simulated as its schematic (signoff labels such runs "schematic", because not every block is
 drawn). Each figure is the worst over the corners and supplies that the row names, with the
