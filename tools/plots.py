@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from gwabs import model  # noqa: E402
+from gwabs.records import pump_from, read_figures  # noqa: E402
 from gwabs.raw import read_raw  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -106,16 +106,6 @@ def trip_spread(runs, output):
 # ----------------------------------------------------------------------------
 # Core current and load regulation
 # ----------------------------------------------------------------------------
-def read_figures(path):
-    figures = {}
-    with open(path) as f:
-        for line in f:
-            name, separator, value = line.strip().partition(" = ")
-            if separator:
-                figures[name] = float(value)
-    return figures
-
-
 def core_current(model_runs, output):
     figure, axis = plt.subplots(figsize=FIGURE)
     for corner, vdd, colour in (("ss_cold", 1.35, "tab:orange"), ("ff_cold", 1.65, "tab:red")):
@@ -123,8 +113,7 @@ def core_current(model_runs, output):
         if not os.path.exists(path):
             sys.exit(f"plots: {path} is missing")
         figures = read_figures(path)
-        pump = model.Pump(rs=figures["rs_kohm"] * 1e3, k=figures["k"], vsw=figures["vsw_v"],
-                          vdd=vdd, f=33e6)
+        pump = pump_from(figures, vdd, path)
         points = sorted((float(name[5:8].replace("v", ".")), value)
                         for name, value in figures.items()
                         if re.fullmatch(r"iout_\dv\d_ua", name))
