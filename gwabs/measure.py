@@ -14,7 +14,6 @@ from gwabs.raw import RawFileError, read_raw
 
 # netlist walk
 STRESS_MODELS     = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
-JUNCTION_MODEL    = "sky130_fd_pr__nfet_g5v0d10v5"
 KIT_LOGIC_PREFIX  = "sky130_fd_sc_hd__"
 KIT_DEVICE_PREFIX = "sky130_fd_pr__"
 GROUND            = ("0", "gnd")
@@ -33,16 +32,24 @@ MEAN_START        = 2.5e-6
 MEAN_STOP         = 3.5e-6
 EXIT_DELAY        = 2.0e-6
 
+# junction record: model and sign of V(b) - V(terminal) that forward-biases
+JUNCTIONS = {
+    "nplus": ("sky130_fd_pr__nfet_g5v0d10v5",  1.0),
+    "pplus": ("sky130_fd_pr__pfet_g5v0d10v5", -1.0),
+}
+PHASES            = ("start", "rise", "regulation", "exit")
+JUNCTION_FIGURES  = ("run", "rise", "regulation", "exit")
+
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
-class NotReached(Exception):
-    """The circuit never did what a figure measures, such as VOUT never reaching 4.9 V."""
-
-
 class MeasureError(Exception):
     """A figure that cannot be measured."""
+
+
+class NotReached(MeasureError):
+    """The circuit never did what a figure measures, such as VOUT never reaching 4.9 V."""
 
 
 # ============================================================================
@@ -386,53 +393,90 @@ def worst_stress(vectors, devices):
 # ============================================================================
 
 class JunctionRecord:
-    """Worst forward bias of an n+ junction into its own p-well, over the run."""
+    """Worst forward bias of one junction kind, per phase and per well."""
 
-    def __init__(self):
-        self.value = None
-        self.device = None
-        self.terminal = None
-        self.time = None
-        self.by_body = {}
+    def __init__(self, kind, phases):
+        self.kind = kind
+        self.phases = {"run": (-math.inf, math.inf), **phases}
+        self.peaks = {phase: {} for phase in self.phases}
 
-    def add(self, value, device, terminal, when):
+    def add(self, time, bias, device, terminal):
+        """Record one terminal's forward bias over time in every phase."""
         body = device.nodes["b"]
-        if body not in self.by_body or value > self.by_body[body][0]:
-            self.by_body[body] = (value, device.name, terminal)
-        if self.value is None or value > self.value:
-            self.value, self.device, self.terminal, self.time = value, device, terminal, when
+        for phase, span in self.phases.items():
+            if isinstance(span, MeasureError):
+                continue
+            inside = np.flatnonzero((time >= span[0]) & (time < span[1]))
+            if not len(inside):
+                continue
+            value = maximum(bias[inside])
+            when = float(time[inside[np.argmax(bias[inside])]])
+            wells = self.peaks[phase]
+            if body not in wells or value > wells[body][0]:
+                wells[body] = (value, device, terminal, when)
+
+    def worst(self, phase):
+        """Return (value, device, terminal, time) of the worst well in a phase."""
+        span = self.phases[phase]
+        if isinstance(span, MeasureError):
+            raise span
+        if not self.peaks[phase]:
+            raise MeasureError(f"no samples in the {phase} phase")
+        return max(self.peaks[phase].values(), key=lambda peak: peak[0])
+
+    def value(self, phase="run"):
+        """Return the worst value in a phase, the whole run by default."""
+        return self.worst(phase)[0]
 
     def lines(self):
-        """Return the worst device and the worst value per body node, as text."""
-        node = self.device.nodes[self.terminal]
-        lines = [f"junction_fwd_v worst {self.device.name}: body {self.device.nodes['b']} "
-                 f"{self.value:.4g} V above {TERMINAL_NAMES[self.terminal]} {node} "
-                 f"at {self.time * 1e6:.4g} us"]
-        for body, (value, name, terminal) in sorted(self.by_body.items()):
-            lines.append(f"junction_fwd_v body {body}: {value:.4g} V "
-                         f"({name} {TERMINAL_NAMES[terminal]})")
+        """Return the worst peak and the peak of each well per phase, as text."""
+        lines = []
+        for phase in self.phases:
+            name = junction_figure(self.kind, phase)
+            try:
+                worst = self.worst(phase)
+            except MeasureError as error:
+                lines.append(f"{name} not measured: {error}")
+                continue
+            wells = [("worst", worst)]
+            wells += [(f"well {body}", peak) for body, peak in sorted(self.peaks[phase].items())]
+            for label, (value, device, terminal, when) in wells:
+                lines.append(f"{name} {label}: {value:.4g} V, {device.name} "
+                             f"{TERMINAL_NAMES[terminal]} {device.nodes[terminal]} "
+                             f"at {when * 1e6:.4g} us")
         return lines
 
 
-def junction_forward(vectors, devices):
-    """Return the JunctionRecord of every g5v0d10v5 NMOS whose body is not ground.
+def junction_figure(kind, phase):
+    """Return the figure name of one junction kind in one phase."""
+    return f"{kind}_fwd_v" if phase == "run" else f"{kind}_fwd_{phase}_v"
 
-    The forward bias is V(b) - V(d) or V(b) - V(s). A positive value puts the
-    n+ diffusion below its p-well, the emitter of the vertical NPN into the
-    deep n-well.
+
+def junction_record(vectors, devices, kind, phases):
+    """Return the JunctionRecord of every g5v0d10v5 junction of one kind.
+
+    An n+ diffusion is forward-biased into its p-well by V(b) - V(d) or
+    V(b) - V(s), a p+ diffusion into its n-well by V(d) - V(b) or V(s) - V(b).
+    With a deep n-well under the p-well, the n+ is the emitter of a vertical
+    NPN. The p+ is the emitter of a vertical PNP into the substrate.
     """
+    model, sign = JUNCTIONS[kind]
+
+    # An NMOS body on ground is the substrate, not an isolated p-well.
     wells = [device for device in devices
-             if device.model == JUNCTION_MODEL and device.nodes["b"] != "0"]
+             if device.model == model and (kind == "pplus" or device.nodes["b"] != "0")]
     if not wells:
-        raise MeasureError("no nfet_g5v0d10v5 with its body off ground in the netlist")
+        grounded = " with its body off ground" if kind == "nplus" else ""
+        raise MeasureError(f"no {model.removeprefix(KIT_DEVICE_PREFIX)}{grounded} "
+                           f"in the netlist")
+
     time = vector(vectors, "time")
-    record = JunctionRecord()
+    record = JunctionRecord(kind, phases)
     for device in wells:
         body = terminal_voltage(vectors, device, "b")
         for terminal in ("d", "s"):
-            bias = body - terminal_voltage(vectors, device, terminal)
-            peak = maximum(bias)
-            record.add(peak, device, terminal, float(time[int(np.argmax(bias))]))
+            bias = sign * (body - terminal_voltage(vectors, device, terminal))
+            record.add(time, bias, device, terminal)
     return record
 
 
@@ -467,6 +511,30 @@ def regulation_window(vectors, enable):
     return start + MEAN_START, start + MEAN_STOP
 
 
+def supply_phases(vectors, enable, disable):
+    """Return {phase: (start, stop) or MeasureError} of the supply run.
+
+    A phase holds the samples from its start up to, not including, its stop.
+    When VOUT never reaches 4.9 V the rise runs to disable.
+    """
+    try:
+        on = enable_edge(vectors, enable, "rise")
+        off = enable_edge(vectors, disable, "fall")
+        reached = on + rise_time(vectors, enable)
+    except NotReached:
+        reached = math.inf
+    except MeasureError as error:
+        return dict.fromkeys(PHASES, error)
+
+    if reached < off:
+        rise, regulation = (on, reached), (reached, off)
+    else:
+        rise = (on, off)
+        regulation = NotReached(f"VOUT never reached {VOUT_TARGET:g} V before disable")
+    return {"start": (-math.inf, on), "rise": rise, "regulation": regulation,
+            "exit": (off, math.inf)}
+
+
 def supply_current(vectors):
     """Return the current drawn from the VDD source, positive when drawn."""
     return -vector(vectors, "i(vsupply)")
@@ -488,12 +556,15 @@ def supply_figures(vectors, devices, enable, disable, notes=None):
     notes when it is given.
     """
     time = vectors.get("time")
+    records = {}
 
-    def junction():
-        record = junction_forward(vectors, devices)
-        if notes is not None:
-            notes.extend(record.lines())
-        return record.value
+    def junction(kind, phase):
+        if kind not in records:
+            phases = supply_phases(vectors, enable, disable)
+            records[kind] = junction_record(vectors, devices, kind, phases)
+            if notes is not None:
+                notes.extend(records[kind].lines())
+        return records[kind].value(phase)
 
     def regulation(function, values, scale):
         start, stop = regulation_window(vectors, enable)
@@ -508,15 +579,16 @@ def supply_figures(vectors, devices, enable, disable, notes=None):
         ("exit_dv_v",   lambda: exit_error(vectors, disable)),
         ("iavg_ua",     lambda: regulation(time_mean, lambda: supply_current(vectors), 1e6)),
         ("vout_peak_v", lambda: maximum(vout())),
-        ("junction_fwd_v", junction),
     ]
+    steps += [(junction_figure(kind, phase), lambda kind=kind, phase=phase: junction(kind, phase))
+              for kind in JUNCTIONS for phase in JUNCTION_FIGURES]
     figures = []
     for name, step in steps:
         try:
             if time is None:
                 raise MeasureError("raw file has no time vector")
             figures.append((name, finite(step(), name)))
-        except (MeasureError, NotReached) as error:
+        except MeasureError as error:
             figures.append((name, error))
     return figures
 
@@ -551,11 +623,13 @@ def run_supply(arguments):
     else:
         netlist_error = None
 
+    netlist_figures = {"stress_v"} | {junction_figure(kind, phase) for kind in JUNCTIONS
+                                      for phase in JUNCTION_FIGURES}
     status = 0
     notes = []
     for name, value in supply_figures(vectors, devices, arguments.enable, arguments.disable,
                                       notes):
-        if name in ("stress_v", "junction_fwd_v") and netlist_error:
+        if name in netlist_figures and netlist_error:
             value = netlist_error
         if isinstance(value, NotReached):
             # Left out, so that a row that needs it fails as a miss.

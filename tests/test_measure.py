@@ -13,7 +13,8 @@ from gwabs import measure
 from gwabs.measure import MeasureError, NotReached
 from gwabs.raw import write_raw
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
 
 ENABLE  = 0.2e-6
 DISABLE = 3.8e-6
@@ -349,10 +350,14 @@ def test_stress_missing_gate_fails():
 
 
 # ============================================================================
-# Junction forward bias
+# Junction record
 # ============================================================================
 
-def well_device(name, drain, source, body, model="sky130_fd_pr__nfet_g5v0d10v5"):
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+
+def well_device(name, drain, source, body, model=NFET):
     return measure.Device(name, model, {"d": drain, "g": name + "_g", "s": source, "b": body})
 
 
@@ -363,80 +368,203 @@ def junction_vectors(time, waveforms):
     return vectors
 
 
-def test_junction_known_dip():
+def run_record(vectors, devices, kind):
+    return measure.junction_record(vectors, devices, kind, {})
+
+
+def spike(time, when, height, base):
+    """Return base with height at the one sample nearest when, and that sample's time."""
+    index = int(np.argmin(abs(time - when)))
+    assert time[index] == pytest.approx(when, abs=1e-12)
+    values = np.array(np.broadcast_to(base, time.shape), dtype=float)
+    values[index] = height
+    return values, float(time[index])
+
+
+def pmos_supply(time=None, source=None):
+    """Return supply vectors and a PMOS whose n-well is VOUT, its source 0.3 V below it."""
+    vectors = supply_vectors(time)
+    vout = vectors["v(vout)"]
+    vectors["v(pa)"] = vout - 0.3 if source is None else source
+    vectors["v(pb)"] = vout - 1.0
+    vectors["v(xs.xmpa_g)"] = np.full_like(vout, 6.0)
+    return vectors, well_device("xs.xmpa", "pb", "pa", "vout", model=PFET)
+
+
+def phase_record(vectors, devices, kind="pplus"):
+    phases = measure.supply_phases(vectors, ENABLE, DISABLE)
+    return measure.junction_record(vectors, devices, kind, phases)
+
+
+def test_supply_phases_known_edges():
+    # EN crosses VDD/2 at 0.2005 us and, on the 2 ns samples, at 3.801 us. VOUT
+    # reaches 4.9 V at 1.9 us.
+    phases = measure.supply_phases(supply_vectors(), ENABLE, DISABLE)
+    assert list(phases) == ["start", "rise", "regulation", "exit"]
+    assert phases["start"][1] == pytest.approx(0.2005e-6, abs=1e-12)
+    assert phases["rise"] == (phases["start"][1], pytest.approx(1.9e-6, abs=1e-12))
+    assert phases["regulation"] == (phases["rise"][1], pytest.approx(3.801e-6, abs=1e-12))
+    assert phases["exit"][0] == phases["regulation"][1]
+
+
+def test_junction_pmos_step_in_regulation():
+    vectors, device = pmos_supply()
+    time = vectors["time"]
+    step = (time >= 3.0e-6 - 1e-12) & (time < 3.2e-6)
+    vectors["v(pa)"] = np.where(step, vectors["v(vout)"] + 0.7, vectors["v(pa)"])
+    record = phase_record(vectors, [device])
+
+    value, worst, terminal, when = record.worst("regulation")
+    assert (value, worst.name, terminal) == (pytest.approx(0.7), "xs.xmpa", "s")
+    assert when == pytest.approx(3.0e-6, abs=1e-12)
+    assert record.value() == pytest.approx(0.7)
+    for phase in ("start", "rise", "exit"):
+        assert record.value(phase) == pytest.approx(-0.3), phase
+
+    result = figures(vectors, [device, well_device("xs.xmna", "pa", "vdd", "vdd")])
+    assert result["pplus_fwd_regulation_v"] == pytest.approx(0.7)
+    assert result["pplus_fwd_rise_v"] == pytest.approx(-0.3)
+    assert result["pplus_fwd_v"] == pytest.approx(0.7)
+
+
+def test_junction_node_below_its_nwell_is_reverse():
+    time = np.linspace(0.0, 1e-6, 11)
+    vectors = junction_vectors(time, {"d": 4.2, "s": 3.0, "well": 5.0})
+    pmos = well_device("xs.xmpa", "d", "s", "well", model=PFET)
+    nmos = well_device("xs.xmna", "d", "s", "well")
+    assert run_record(vectors, [pmos], "pplus").value() == pytest.approx(-0.8)
+    assert run_record(vectors, [nmos], "nplus").value() == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("drain, source, terminal", [(5.4, 4.4, "d"), (4.4, 5.4, "s")])
+def test_junction_pmos_terminal(drain, source, terminal):
+    time = np.linspace(0.0, 1e-6, 11)
+    vectors = junction_vectors(time, {"d": drain, "s": source, "well": 5.0})
+    pmos = well_device("xs.xmpa", "d", "s", "well", model=PFET)
+    value, _, found, _ = run_record(vectors, [pmos], "pplus").worst("run")
+    assert (value, found) == (pytest.approx(0.4), terminal)
+
+
+def test_junction_nmos_known_dip():
     # The drain dips 0.5 V below the well at 0.3 us and later rises 0.9 V above it.
     time = np.linspace(0.0, 1e-6, 101)
     drain = 4.1 - 0.5 * np.exp(-((time - 0.3e-6) / 20e-9) ** 2) \
         + 0.9 * np.exp(-((time - 0.7e-6) / 20e-9) ** 2)
     device = well_device("xs.xmna", "a", "vin", "vin")
     vectors = junction_vectors(time, {"a": drain, "vin": 4.1})
-    record = measure.junction_forward(vectors, [device])
-    assert record.value == pytest.approx(0.5, abs=1e-9)
-    assert record.terminal == "d"
-    assert record.time == pytest.approx(0.3e-6)
+    value, _, terminal, when = run_record(vectors, [device], "nplus").worst("run")
+    assert (value, terminal) == (pytest.approx(0.5, abs=1e-9), "d")
+    assert when == pytest.approx(0.3e-6)
 
 
-def test_junction_source_side():
+def test_junction_nmos_source_side():
     time = np.linspace(0.0, 1e-6, 11)
     device = well_device("xs.xmra", "ga", "s_node", "well")
     source = np.where(np.arange(11) == 4, 3.25, 4.0)
     vectors = junction_vectors(time, {"ga": 5.0, "s_node": source, "well": 4.0})
-    record = measure.junction_forward(vectors, [device])
-    assert record.value == pytest.approx(0.75)
-    assert record.terminal == "s"
+    value, _, terminal, when = run_record(vectors, [device], "nplus").worst("run")
+    assert (value, terminal, when) == (pytest.approx(0.75), "s", pytest.approx(0.4e-6))
 
 
+@pytest.mark.parametrize("kind", ["nplus", "pplus"])
 @pytest.mark.parametrize("order", ["worse first", "worse second"])
-def test_junction_picks_worse_device_and_body(order):
+def test_junction_picks_worse_device_and_well(kind, order):
     time = np.linspace(0.0, 1e-6, 11)
-    shallow = well_device("x1.xmna", "a1", "v1", "v1")
-    deep = well_device("x2.xmna", "a2", "v2", "v2")
-    same_well = well_device("x2.xmnb", "b2", "v2", "v2")
-    vectors = junction_vectors(time, {"a1": 1.7, "v1": 2.0, "a2": 2.6, "v2": 3.3, "b2": 3.1})
+    model, sign = measure.JUNCTIONS[kind]
+    shallow = well_device("x1.xma", "a1", "w1", "w1", model)
+    deep = well_device("x2.xma", "a2", "w2", "w2", model)
+    same_well = well_device("x2.xmb", "b2", "w2", "w2", model)
+    vectors = junction_vectors(time, {"w1": 2.0, "a1": 2.0 - sign * 0.3,
+                                      "w2": 3.3, "a2": 3.3 - sign * 0.7, "b2": 3.3 - sign * 0.2})
     devices = [deep, same_well, shallow]
     if order == "worse second":
         devices.reverse()
-    record = measure.junction_forward(vectors, devices)
-    assert record.value == pytest.approx(0.7)
-    assert record.device.name == "x2.xmna"
-    assert record.by_body == {"v1": (pytest.approx(0.3), "x1.xmna", "d"),
-                              "v2": (pytest.approx(0.7), "x2.xmna", "d")}
-    assert record.lines()[0].startswith("junction_fwd_v worst x2.xmna: body v2 0.7 V above drain a2")
+    record = run_record(vectors, devices, kind)
+    assert record.worst("run")[:3] == (pytest.approx(0.7), deep, "d")
+    assert {body: peak[:3] for body, peak in record.peaks["run"].items()} == {
+        "w1": (pytest.approx(0.3), shallow, "d"), "w2": (pytest.approx(0.7), deep, "d")}
+    assert record.lines()[:3] == [
+        f"{kind}_fwd_v worst: 0.7 V, x2.xma drain a2 at 0 us",
+        f"{kind}_fwd_v well w1: 0.3 V, x1.xma drain a1 at 0 us",
+        f"{kind}_fwd_v well w2: 0.7 V, x2.xma drain a2 at 0 us",
+    ]
 
 
-def test_junction_skips_grounded_body_and_pmos():
+@pytest.mark.parametrize("when, phase", [
+    (0.150e-6, "start"), (0.201e-6, "rise"), (1.898e-6, "rise"),
+    (1.902e-6, "regulation"), (3.800e-6, "regulation"), (3.802e-6, "exit"),
+])
+def test_junction_phase_boundaries(when, phase):
+    vectors, device = pmos_supply()
+    time = vectors["time"]
+    vectors["v(pa)"], at = spike(time, when, vectors["v(vout)"][np.argmin(abs(time - when))]
+                                 + 0.6, vectors["v(pa)"])
+    record = phase_record(vectors, [device])
+    assert record.worst(phase)[0::3] == (pytest.approx(0.6), at)
+    for other in set(measure.PHASES) - {phase}:
+        assert record.value(other) == pytest.approx(-0.3), other
+
+
+def test_junction_vout_never_reaches_target():
+    vectors, device = pmos_supply()
+    time = vectors["time"]
+    vectors["v(vout)"] = np.minimum(vectors["v(vout)"], 4.5)
+    vectors["v(pa)"] = vectors["v(vout)"] - 0.3
+    vectors["v(pa)"], at = spike(time, 3.0e-6, 4.5 + 0.7, vectors["v(pa)"])
+    phases = measure.supply_phases(vectors, ENABLE, DISABLE)
+    assert phases["rise"] == (phases["start"][1], phases["exit"][0])
+    record = measure.junction_record(vectors, [device], "pplus", phases)
+    assert record.worst("rise")[0::3] == (pytest.approx(0.7), at)
+    assert record.value("exit") == pytest.approx(-0.3)
+    with pytest.raises(MeasureError, match="never reached 4.9 V"):
+        record.value("regulation")
+    assert "pplus_fwd_regulation_v not measured: VOUT never reached 4.9 V before disable" \
+        in record.lines()
+
+    result = figures(vectors, [device, well_device("xs.xmna", "pa", "vdd", "vdd")])
+    assert isinstance(result["pplus_fwd_regulation_v"], NotReached)
+    assert isinstance(result["nplus_fwd_regulation_v"], MeasureError)
+    assert result["pplus_fwd_rise_v"] == pytest.approx(0.7)
+
+
+def test_junction_without_enable_gives_the_run_only():
+    vectors, device = pmos_supply()
+    vectors["v(en)"] = np.zeros_like(vectors["time"])
+    result = figures(vectors, [device])
+    assert result["pplus_fwd_v"] == pytest.approx(-0.3)
+    for phase in ("rise", "regulation", "exit"):
+        assert isinstance(result[f"pplus_fwd_{phase}_v"], MeasureError), phase
+        assert not isinstance(result[f"pplus_fwd_{phase}_v"], NotReached), phase
+
+
+def test_junction_skips_grounded_nmos_body():
     time = np.linspace(0.0, 1e-6, 11)
     grounded = well_device("xl.xmno", "out", "0", "0")
-    pmos = well_device("xs.xmpa", "pa", "vout", "vout", model="sky130_fd_pr__pfet_g5v0d10v5")
+    pmos = well_device("xs.xmpa", "pa", "vout", "vout", model=PFET)
     well = well_device("xs.xmna", "a", "vin", "vin")
     vectors = junction_vectors(time, {"out": -1.0, "pa": 3.0, "vout": 5.0, "a": 4.0,
                                       "vin": 4.1})
-    record = measure.junction_forward(vectors, [grounded, pmos, well])
-    assert record.value == pytest.approx(0.1)
-    with pytest.raises(MeasureError, match="body off ground"):
-        measure.junction_forward(vectors, [grounded, pmos])
-
-
-def test_junction_reverse_bias_is_negative():
-    time = np.linspace(0.0, 1e-6, 11)
-    device = well_device("xs.xmna", "a", "vin", "vin")
-    vectors = junction_vectors(time, {"a": 4.5, "vin": 4.1})
-    assert measure.junction_forward(vectors, [device]).value == pytest.approx(0.0)
-    device = well_device("xs.xmna", "a", "s_high", "vin")
-    vectors = junction_vectors(time, {"a": 4.5, "vin": 4.1, "s_high": 4.3})
-    assert measure.junction_forward(vectors, [device]).value == pytest.approx(-0.2)
+    assert run_record(vectors, [grounded, pmos, well], "nplus").value() == pytest.approx(0.1)
+    assert run_record(vectors, [grounded, pmos, well], "pplus").value() == pytest.approx(0.0)
+    with pytest.raises(MeasureError, match="no nfet_g5v0d10v5 with its body off ground"):
+        run_record(vectors, [grounded, pmos], "nplus")
+    with pytest.raises(MeasureError, match="no pfet_g5v0d10v5 in the netlist"):
+        run_record(vectors, [grounded, well], "pplus")
 
 
 def test_junction_missing_or_garbled_input_fails():
     time = np.linspace(0.0, 1e-6, 11)
-    device = well_device("xs.xmna", "a", "vin", "vin")
+    nmos = well_device("xs.xmna", "a", "vin", "vin")
+    pmos = well_device("xs.xmpa", "vout", "a", "nw", model=PFET)
     with pytest.raises(MeasureError, match=r"xs\.xmna: drain node a"):
-        measure.junction_forward(junction_vectors(time, {"vin": 4.1}), [device])
+        run_record(junction_vectors(time, {"vin": 4.1}), [nmos], "nplus")
     with pytest.raises(MeasureError, match=r"xs\.xmna: bulk node vin"):
-        measure.junction_forward(junction_vectors(time, {"a": 4.1}), [device])
+        run_record(junction_vectors(time, {"a": 4.1}), [nmos], "nplus")
+    with pytest.raises(MeasureError, match=r"xs\.xmpa: bulk node nw"):
+        run_record(junction_vectors(time, {"a": 4.1, "vout": 5.0}), [pmos], "pplus")
     vectors = junction_vectors(time, {"a": np.where(time > 0.5e-6, np.nan, 4.0), "vin": 4.1})
     with pytest.raises(MeasureError):
-        measure.junction_forward(vectors, [device])
+        run_record(vectors, [nmos], "nplus")
 
 
 # ============================================================================
@@ -469,16 +597,48 @@ def test_cli_prints_every_figure(tmp_path, monkeypatch, capsys):
                                       "--disable", "3.8u")
     assert status == 0
     assert list(printed) == ["t_rise_us", "vout_mean_v", "ripple_mv", "stress_v",
-                             "exit_dv_v", "iavg_ua", "vout_peak_v", "junction_fwd_v"]
+                             "exit_dv_v", "iavg_ua", "vout_peak_v",
+                             "nplus_fwd_v", "nplus_fwd_rise_v", "nplus_fwd_regulation_v",
+                             "nplus_fwd_exit_v",
+                             "pplus_fwd_v", "pplus_fwd_rise_v", "pplus_fwd_regulation_v",
+                             "pplus_fwd_exit_v"]
     assert printed["t_rise_us"] == pytest.approx(1.6995, abs=1e-5)
     assert printed["stress_v"] == pytest.approx(5.2)
     assert printed["iavg_ua"] == pytest.approx(20.0)
 
-    # xtop.xstage2.xm3 has its well on xtop.na (5.2 V) and its drain on VOUT,
-    # which starts at 1.5 V.
-    assert printed["junction_fwd_v"] == pytest.approx(3.7)
-    assert "junction_fwd_v worst xtop.xstage2.xm3: body xtop.na 3.7 V above drain vout" in error
-    assert "junction_fwd_v body en: " in error
+    # xtop.xstage2.xm3 has its p-well on xtop.na (5.2 V) and its drain on VOUT,
+    # which starts at 1.5 V. xtop.xstage1.xm2 has its drain on xtop.na and its
+    # n-well on VDD.
+    assert printed["nplus_fwd_v"] == pytest.approx(3.7)
+    assert printed["pplus_fwd_v"] == pytest.approx(3.7)
+    assert "nplus_fwd_v worst: 3.7 V, xtop.xstage2.xm3 drain vout at 0 us" in error
+    assert "nplus_fwd_start_v well en: " in error
+    assert "pplus_fwd_exit_v well vdd: 3.7 V, xtop.xstage1.xm2 drain xtop.na at 3.802 us" \
+        in error
+
+
+def test_cli_junction_record_names_the_well(tmp_path, monkeypatch, capsys):
+    vectors = supply_vectors()
+    time, vout = vectors["time"], vectors["v(vout)"]
+    vectors["v(xstage1.g)"] = np.zeros_like(time)
+    vectors["v(xstage1.b)"] = np.zeros_like(time)
+    vectors["v(xstage1.a)"], _ = spike(time, 1.0e-6, 0.9, 2.0)
+    vectors["v(nwell)"] = np.where(time < 3.8e-6 + 1e-9, vout + 0.6, vout - 0.4)
+    write_raw(tmp_path / "supply.raw", vectors)
+    status, printed, error = run_main(monkeypatch, capsys, tmp_path,
+                                      "--deck", os.path.join(CASES, "junction_wells.sp"))
+    assert status == 0, error
+    expected = {
+        "nplus_fwd_v": 0.6, "nplus_fwd_rise_v": 0.6,
+        "nplus_fwd_regulation_v": 0.0, "nplus_fwd_exit_v": 0.0,
+        "pplus_fwd_v": 0.4, "pplus_fwd_rise_v": -0.101,
+        "pplus_fwd_regulation_v": -0.6, "pplus_fwd_exit_v": 0.4,
+    }
+    for name, value in expected.items():
+        assert printed[name] == pytest.approx(value, abs=1e-6), name
+    assert "nplus_fwd_rise_v well vdd: 0.6 V, xstage1.xmna drain xstage1.a at 1 us" in error
+    assert "pplus_fwd_exit_v well nwell: 0.4 V, xstage1.xmpa drain vout at 3.802 us" in error
+    assert "well vout" not in error
 
 
 def test_cli_unreached_figure_is_not_printed(tmp_path, monkeypatch, capsys):
@@ -487,16 +647,19 @@ def test_cli_unreached_figure_is_not_printed(tmp_path, monkeypatch, capsys):
     folder = bench_folder(tmp_path, vectors)
     status, printed, error = run_main(monkeypatch, capsys, folder)
     assert status == 0
-    assert "t_rise_us" not in printed
-    assert "t_rise_us" in error
+    for name in ("t_rise_us", "nplus_fwd_regulation_v", "pplus_fwd_regulation_v"):
+        assert name not in printed
+        assert f"measure: {name} not printed: " in error
     assert printed["vout_peak_v"] == pytest.approx(4.5)
+    assert "pplus_fwd_rise_v" in printed
 
 
 def test_cli_unsaved_gate_fails(tmp_path, monkeypatch, capsys):
     folder = bench_folder(tmp_path, supply_vectors(), saved=False)
     status, printed, error = run_main(monkeypatch, capsys, folder)
     assert status != 0
-    assert "stress_v" not in printed and "junction_fwd_v" not in printed
+    assert "stress_v" not in printed and "nplus_fwd_v" not in printed
+    assert "pplus_fwd_exit_v" not in printed
     assert "xtop.xstage1.xm1: drain node xtop.na has no saved vector v(xtop.na)" in error
 
 

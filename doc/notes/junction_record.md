@@ -11,9 +11,44 @@ this junction is the emitter of a vertical NPN whose collector returns charge
 from the output. The schematic models only the drain diode, and extraction
 adds none of the NPN.
 
-The supply figure junction_fwd_v is the largest forward bias of any
-nfet_g5v0d10v5 junction into its own well over the run (section 4 of
-`logic_measure.md`). It is recorded without a row.
+The stage's 5 V PMOS sit in an n-well on the stage output. While the transfer
+PMOS passes charge from a pump node to VOUT, its p+ source on the pump node
+stands above that well by the drop across the channel. This junction is the
+emitter of a vertical PNP whose collector is the substrate.
+
+The supply figures record both kinds for every g5v0d10v5 device of the
+simulated netlist. The forward bias is V(b) - V(d) or V(b) - V(s) for an
+nfet_g5v0d10v5 whose body is not ground, and V(d) - V(b) or V(s) - V(b) for a
+pfet_g5v0d10v5. The well is the body net of each device as the netlist
+connects it, so a well switched apart from the stage output is followed too.
+The run is split into the phases of the following table.
+
+| Phase      | From                   | To                     |
+|------------|------------------------|------------------------|
+| start      | time 0                 | EN rising edge         |
+| rise       | EN rising edge         | VOUT first at 4.9 V    |
+| regulation | VOUT first at 4.9 V    | EN falling edge        |
+| exit       | EN falling edge        | end of the run         |
+
+Each figure is the largest forward bias of its kind over the run or over one
+phase, as given below. None of them has a row.
+
+| n+ into p-well (V)     | p+ into n-well (V)     | Span       |
+|------------------------|------------------------|------------|
+| nplus_fwd_v            | pplus_fwd_v            | whole run  |
+| nplus_fwd_rise_v       | pplus_fwd_rise_v       | rise       |
+| nplus_fwd_regulation_v | pplus_fwd_regulation_v | regulation |
+| nplus_fwd_exit_v       | pplus_fwd_exit_v       | exit       |
+
+The start phase has no figure of its own. For each kind and each phase the
+command writes to stderr the worst value and the worst value of each well,
+with the device, the terminal and the time. When VOUT never reaches 4.9 V
+the rise runs to disable and the regulation figures are not printed. A
+missing vector, or a netlist without a device of the kind, fails the figure.
+
+The results in section 2 come from the earlier record, which covered only
+the n+ junctions in the single figure junction_fwd_v. Its regulation column
+is the window from 2.5 to 3.5 us after enable, not the phase above.
 
 ## 2. Results
 
