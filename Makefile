@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # Yosys's abc hangs on a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all deps layout sim logic flow test pytest signoff crossings records plots clean
+.PHONY: all deps layout sim logic flow test pytest signoff crossings records plots bipolar clean
 
 all: build/rtl/sequencer.spice build/benches/hv_saves.spice layout
 
@@ -102,6 +102,11 @@ records: all
 # doc/notes/crossings.md)
 crossings: all
 	$(SIGNOFF) run signoff/crossings/gwabs_crossings.toml
+
+# Supply at ss_cold with and without the pump core's kit bipolars, outside CI
+# (results in doc/notes/bipolar.md)
+bipolar: all
+	$(SIGNOFF) sim signoff/bipolar/gwabs_bipolar.toml supply --corner ss_cold
 
 clean:
 	rm -rf build

@@ -1,0 +1,265 @@
+# ----------------------------------------------------------------------------
+# bipolar.py - kit bipolars under the 5 V devices
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import re
+import sys
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+NPN  = "sky130_fd_pr__npn_05v5_W1p00L1p00"
+PNP  = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+
+# emitter areas, um2
+NPN_AREA = 1.00 * 1.00
+PNP_AREA = 3.40 * 3.40
+
+GROUND_PORTS = ("vss", "gnd")
+GROUND_NETS  = GROUND_PORTS + ("0",)
+NUMBER       = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?", re.IGNORECASE)
+
+
+class BipolarError(ValueError):
+    """A netlist whose bipolars cannot be placed."""
+
+
+class Fet:
+    """One g5v0d10v5 transistor of the netlist."""
+
+    def __init__(self, name, model, drain, gate, source, body, drain_area, source_area):
+        self.name = name
+        self.model = model
+        self.drain = drain
+        self.gate = gate
+        self.source = source
+        self.body = body
+        self.drain_area = drain_area
+        self.source_area = source_area
+
+    def diffusions(self):
+        """Return (net, area) of the drain and the source."""
+        return ((self.drain, self.drain_area), (self.source, self.source_area))
+
+
+# ============================================================================
+# Netlist lines
+# ============================================================================
+
+def logical_lines(lines):
+    """Return (first, last, text) of each line with its continuations joined."""
+    joined = []
+    for index, raw in enumerate(lines):
+        line = re.split(r"\s[$;]|^[$;]", raw)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise BipolarError(f"line {index + 1}: continuation with nothing before it")
+            first, _, text = joined[-1]
+            joined[-1] = (first, index, text + " " + line[1:].strip())
+            continue
+        joined.append((index, index, line))
+    return joined
+
+
+def plain_number(text, what):
+    """Parse an unscaled number; a suffix or garbage is an error."""
+    if not NUMBER.fullmatch(text):
+        raise BipolarError(f"{what} is not a plain number: {text!r}")
+    value = float(text)
+    if not math.isfinite(value) or value < 0:
+        raise BipolarError(f"{what} is {text}")
+    return value
+
+
+def parse_fet(text):
+    """Return the Fet of one g5v0d10v5 element line."""
+    words = re.sub(r"\s*=\s*", "=", text).split()
+    name = words[0]
+    if not name.lower().startswith("x"):
+        raise BipolarError(f"{name}: a g5v0d10v5 device must be a subcircuit instance")
+    plain = [word for word in words[1:] if "=" not in word]
+    values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+    if len(plain) != 5 or plain[-1].lower() not in (NFET, PFET):
+        raise BipolarError(f"{name}: cannot read d g s b and model from {text!r}")
+    for key in ("ad", "as"):
+        if key not in values:
+            raise BipolarError(f"{name}: no {key}")
+    scale = 1.0
+    for key in ("m", "mult"):
+        if key in values:
+            scale *= plain_number(values[key], f"{name} {key}")
+    drain, gate, source, body = plain[:4]
+    return Fet(name, plain[-1].lower(), drain, gate, source, body,
+               scale * plain_number(values["ad"], f"{name} ad"),
+               scale * plain_number(values["as"], f"{name} as"))
+
+
+# ============================================================================
+# Bipolars
+# ============================================================================
+
+def emitter_count(area, emitter_area):
+    """Return max(1, area / emitter_area rounded half up)."""
+    return max(1, math.floor(area / emitter_area + 0.5))
+
+
+def emitters(fets):
+    """Return {(emitter net, body net): diffusion area} of the fets' drains and sources."""
+    areas = {}
+    for fet in fets:
+        for net, area in fet.diffusions():
+            if net == fet.body:
+                continue
+            key = (net, fet.body)
+            areas[key] = areas.get(key, 0.0) + area
+    return areas
+
+
+def tub_collectors(nfets, pfets, wells):
+    """Return {p-well net: tub net} for the NMOS in isolated p-wells.
+
+    A p-well's NMOS and the PMOS that share a drain or source net with them
+    sit in one deep n-well, whose net is that of the PMOS n-well. Well nets are
+    left out of the match, because each is the supply of a stage and the
+    stages beside it share it.
+    """
+    collectors = {}
+    for pwell in sorted({fet.body for fet in nfets}):
+        nets = {net for fet in nfets if fet.body == pwell
+                for net in (fet.drain, fet.source)} - wells
+        tubs = sorted({fet.body for fet in pfets if fet.drain in nets or fet.source in nets})
+        if not tubs:
+            raise BipolarError(f"p-well {pwell}: no pfet_g5v0d10v5 shares a drain or source "
+                               f"net with its NMOS, so its tub's net is unknown")
+        if len(tubs) > 1:
+            raise BipolarError(f"p-well {pwell}: its NMOS share nets with PMOS in "
+                               f"{len(tubs)} n-wells ({', '.join(tubs)})")
+        collectors[pwell] = tubs[0]
+    return collectors
+
+
+def bipolar_lines(fets, ground, taken):
+    """Return the instance lines of the NPN and PNP under fets."""
+    nfets = [fet for fet in fets if fet.model == NFET and fet.body.lower() not in GROUND_NETS]
+    pfets = [fet for fet in fets if fet.model == PFET]
+    collectors = tub_collectors(nfets, pfets, {fet.body for fet in fets})
+    lines = []
+
+    def add(prefix, pins, model, count):
+        for _ in range(count):
+            name = f"{prefix}{sum(line.startswith(prefix) for line in lines)}"
+            if name.lower() in taken:
+                raise BipolarError(f"instance name {name} is already taken")
+            lines.append(f"{name} {' '.join(pins)} {model}")
+
+    for (net, body), area in sorted(emitters(nfets).items()):
+        add("XQN", (collectors[body], body, net, ground), NPN, emitter_count(area, NPN_AREA))
+    for (net, body), area in sorted(emitters(pfets).items()):
+        add("XQP", (ground, body, net), PNP, emitter_count(area, PNP_AREA))
+    return lines
+
+
+# ============================================================================
+# Netlist
+# ============================================================================
+
+def add_bipolars(text, cell=None):
+    """Return text with the kit's bipolars added inside each subcircuit that
+    holds g5v0d10v5 devices, or inside cell alone when it is given."""
+    lines = text.splitlines()
+    inserts = {}
+    fets_found = 0
+    subcircuit = None
+
+    for first, last, line in logical_lines(lines):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if subcircuit is not None:
+                raise BipolarError(f"line {first + 1}: .subckt inside {subcircuit['name']}")
+            if len(words) < 2:
+                raise BipolarError(f"line {first + 1}: .subckt without a name")
+            ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            subcircuit = {"name": words[1], "ports": ports, "fets": [], "names": set()}
+        elif keyword == ".ends":
+            if subcircuit is None:
+                raise BipolarError(f"line {first + 1}: .ends outside a subcircuit")
+            if cell is None or subcircuit["name"].lower() == cell.lower():
+                fets_found += len(subcircuit["fets"])
+                if subcircuit["fets"]:
+                    inserts[first] = place(subcircuit)
+            subcircuit = None
+        elif keyword.startswith("."):
+            continue
+        elif not keyword[0].isalpha():
+            raise BipolarError(f"line {first + 1}: cannot read {line!r}")
+        elif subcircuit is None:
+            raise BipolarError(f"line {first + 1}: element outside a subcircuit: {line!r}")
+        else:
+            subcircuit["names"].add(keyword)
+            if "g5v0d10v5" in line.lower():
+                try:
+                    subcircuit["fets"].append(parse_fet(line))
+                except BipolarError as error:
+                    raise BipolarError(f"line {first + 1}: {error}") from None
+            elif keyword[0] == "x" and len([w for w in words if "=" not in w]) < 3:
+                raise BipolarError(f"line {first + 1}: cannot read {line!r}")
+
+    if subcircuit is not None:
+        raise BipolarError(f"subcircuit {subcircuit['name']} has no .ends")
+    if cell is not None and not re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s", text,
+                                          re.IGNORECASE | re.MULTILINE):
+        raise BipolarError(f"no subcircuit {cell}")
+    if not fets_found:
+        raise BipolarError("no g5v0d10v5 device")
+
+    out = []
+    for index, line in enumerate(lines):
+        out.extend(inserts.get(index, ()))
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def place(subcircuit):
+    """Return the lines to insert before a subcircuit's .ends."""
+    # SPICE nets are case-blind, so each takes the spelling it first had
+    spelling = {}
+    for net in subcircuit["ports"]:
+        spelling.setdefault(net.lower(), net)
+    for fet in subcircuit["fets"]:
+        for terminal in ("drain", "gate", "source", "body"):
+            net = getattr(fet, terminal)
+            setattr(fet, terminal, spelling.setdefault(net.lower(), net))
+
+    grounds = [port for port in subcircuit["ports"] if port.lower() in GROUND_PORTS]
+    if len(grounds) != 1:
+        raise BipolarError(f"subcircuit {subcircuit['name']}: needs one ground port "
+                           f"({', '.join(GROUND_PORTS)}), has {len(grounds)}")
+    lines = bipolar_lines(subcircuit["fets"], grounds[0], subcircuit["names"])
+    return ["* kit bipolars under the 5 V devices"] + lines
+
+
+# ============================================================================
+# Command line
+# ============================================================================
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m gwabs.bipolar",
+                                     description="Add the kit's bipolars to a netlist.")
+    parser.add_argument("netlist")
+    parser.add_argument("--cell", help="subcircuit to add them to (default: every one)")
+    arguments = parser.parse_args(argv)
+    try:
+        with open(arguments.netlist) as handle:
+            sys.stdout.write(add_bipolars(handle.read(), arguments.cell))
+    except (OSError, BipolarError) as error:
+        print(f"bipolar: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

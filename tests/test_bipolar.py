@@ -1,0 +1,258 @@
+# ----------------------------------------------------------------------------
+# test_bipolar.py - kit bipolars under the 5 V devices
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from gwabs import bipolar
+from gwabs.bipolar import NPN, PNP, BipolarError
+from gwabs.measure import MeasureError, NotReached
+from gwabs.ngspice import RunError
+from gwabs.raw import write_raw
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+BENCH = os.path.join(ROOT, "benches", "bipolar.py")
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
+
+
+def added(text, cell=None):
+    """Return the (pins, model) of every instance that add_bipolars put in."""
+    before = set(text.splitlines())
+    lines = [line for line in bipolar.add_bipolars(text, cell).splitlines()
+             if line not in before and not line.startswith("*")]
+    return [(tuple(line.split()[1:-1]), line.split()[-1]) for line in lines]
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("bipolar_bench", BENCH)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+# ============================================================================
+# Placement
+# ============================================================================
+
+def test_two_devices_known_pins():
+    assert added(case("bipolar_two_devices.spice")) == [
+        (("VOUT", "VIN", "a", "VSS"), NPN),
+        (("VSS", "VOUT", "a"), PNP),
+    ]
+
+
+def test_areas_give_one_and_three_emitters():
+    instances = added(case("bipolar_areas.spice"))
+    assert instances.count((("VOUT", "VIN", "a", "VSS"), NPN)) == 3
+    assert instances.count((("VOUT", "VIN", "g2", "VSS"), NPN)) == 1
+    assert instances.count((("VSS", "VOUT", "a"), PNP)) == 3
+    assert instances.count((("VSS", "VOUT", "g2"), PNP)) == 1
+    assert len(instances) == 8
+
+
+@pytest.mark.parametrize("area, emitter, count", [
+    (0.29, 1.0, 1), (1.45, 1.0, 1), (2.6, 1.0, 3), (3.4, 1.0, 3), (34.0, 11.56, 3),
+    (5.0, 11.56, 1), (0.0, 11.56, 1)])
+def test_emitter_count(area, emitter, count):
+    assert bipolar.emitter_count(area, emitter) == count
+
+
+def test_net_on_its_body_gets_none():
+    emitters = [pins[2] for pins, _ in added(case("bipolar_two_devices.spice"))]
+    assert "VIN" not in emitters and "VOUT" not in emitters
+
+
+def test_separate_well_is_base_and_collector():
+    assert sorted(added(case("bipolar_separate_well.spice"))) == sorted([
+        (("NW", "VIN", "a", "VSS"), NPN),
+        (("VSS", "NW", "a"), PNP),
+        (("VSS", "NW", "VOUT"), PNP),
+    ])
+
+
+def test_tub_found_past_a_shared_well_net():
+    assert sorted(added(case("bipolar_two_stages.spice"))) == sorted([
+        (("V1", "VIN", "a1", "VSS"), NPN),
+        (("V2", "PW2", "a2", "VSS"), NPN),
+        (("V2", "PW2", "V1", "VSS"), NPN),
+        (("VSS", "V1", "a1"), PNP),
+        (("VSS", "V2", "a2"), PNP),
+    ])
+
+
+def test_text_kept_and_bipolars_inside_subcircuit():
+    text = case("bipolar_two_devices.spice")
+    result = bipolar.add_bipolars(text).splitlines()
+    assert [line for line in result if line in text.splitlines()] == text.splitlines()
+    assert result[-1].startswith(".ends")
+    assert result[-2].split()[-1] == PNP
+
+
+def test_no_multiplier():
+    result = bipolar.add_bipolars(case("bipolar_areas.spice"))
+    assert " m=" not in result.lower() and "mult" not in result.lower()
+
+
+def test_only_named_cell():
+    text = case("bipolar_thin_only.spice") + case("bipolar_two_devices.spice")
+    assert len(added(text, "stage")) == 2
+    with pytest.raises(BipolarError, match="no subcircuit"):
+        bipolar.add_bipolars(text, "core")
+
+
+# ============================================================================
+# Broken netlists
+# ============================================================================
+
+def test_missing_ad_fails():
+    with pytest.raises(BipolarError, match="no ad"):
+        bipolar.add_bipolars(case("bipolar_missing_ad.spice"))
+
+
+@pytest.mark.parametrize("text", ["", "* title only\n"])
+def test_empty_netlist_fails(text):
+    with pytest.raises(BipolarError, match="no g5v0d10v5"):
+        bipolar.add_bipolars(text)
+
+
+def test_thin_devices_only_fail():
+    with pytest.raises(BipolarError, match="no g5v0d10v5"):
+        bipolar.add_bipolars(case("bipolar_thin_only.spice"))
+
+
+def test_missing_collector_fails():
+    with pytest.raises(BipolarError, match="tub"):
+        bipolar.add_bipolars(case("bipolar_no_tub.spice"))
+
+
+def test_two_tubs_fail():
+    with pytest.raises(BipolarError, match="2 n-wells"):
+        bipolar.add_bipolars(case("bipolar_two_tubs.spice"))
+
+
+def test_three_pin_device_fails():
+    with pytest.raises(BipolarError, match="d g s b"):
+        bipolar.add_bipolars(case("bipolar_three_pins.spice"))
+
+
+@pytest.mark.parametrize("old, new", [("ad=1.45", "ad=1.45p"), ("ad=1.45", "ad=x"),
+                                      ("X1 a", "1 a"), (".ends stage", "")])
+def test_garbled_line_fails(old, new):
+    with pytest.raises(BipolarError):
+        bipolar.add_bipolars(case("bipolar_two_devices.spice").replace(old, new, 1))
+
+
+def test_command_line_fails_on_missing_file(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "gwabs.bipolar", str(tmp_path / "none")],
+                            cwd=ROOT, capture_output=True, text=True, check=False)
+    assert result.returncode != 0 and not result.stdout
+
+
+# ============================================================================
+# Bench
+# ============================================================================
+
+def test_loss_known_answer():
+    bench = load_bench()
+    assert bench.loss_pct(80.0, 60.0) == pytest.approx(25.0)
+    assert bench.loss_pct(40.0, 44.0) == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("currents, worst", [
+    ({2.0: (80.0, 60.0), 5.0: (40.0, 38.0)}, 25.0),
+    ({2.0: (80.0, 76.0), 5.0: (40.0, 30.0)}, 25.0)])
+def test_worst_loss_either_point(currents, worst):
+    assert load_bench().worst_loss(currents) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("currents", [{}, {2.0: (0.0, 1.0)}, {2.0: (-5.0, -4.0)}])
+def test_worst_loss_without_current_fails(currents):
+    with pytest.raises(RunError):
+        load_bench().worst_loss(currents)
+
+
+def run_bench(tmp_path, netlist):
+    environment = os.environ | {
+        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": str(netlist),
+        "SIGNOFF_HEADER": os.path.join(CASES, "bipolar_stub_models.spice"),
+        "SIGNOFF_VDD": "1.35", "SIGNOFF_FCLK": "33e6"}
+    result = subprocess.run([sys.executable, BENCH], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, check=False)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def test_bench_on_stand_in_core(tmp_path):
+    netlist = os.path.join(CASES, "bipolar_stub_cells.spice")
+    status, figures, error = run_bench(tmp_path, netlist)
+    assert status == 0, error
+    assert figures["iout_2v0_ua"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["iout_2v0_bjt_ua"] == pytest.approx(8.0, rel=1e-3)
+    assert figures["iout_5v0_ua"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["iout_5v0_bjt_ua"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["bjt_loss_pct"] == pytest.approx(50.0, abs=0.1)
+    with open(netlist) as f:
+        assert (tmp_path / "netlist.spice").read_text() == f.read()
+
+
+def test_bench_without_5v_devices_fails(tmp_path):
+    status, figures, error = run_bench(tmp_path, os.path.join(CASES, "bipolar_thin_only.spice"))
+    assert status != 0 and not figures
+    assert "g5v0d10v5" in error or "pump_core" in error
+
+
+def supply_raw(path, peak):
+    """Write a supply run: VOUT 2 V/us from 1.5 V at enable to peak, then to 1.55 V."""
+    time = np.linspace(0.0, 5.8e-6, 5801)
+    vout = np.interp(time, [0, 0.2e-6, 0.2e-6 + (peak - 1.5) / 2e6, 3.8e-6, 4.8e-6, 5.8e-6],
+                     [1.5, 1.5, peak, peak, 1.55, 1.55])
+    en = np.interp(time, [0, 0.2e-6, 0.201e-6, 3.8e-6, 3.801e-6, 5.8e-6],
+                   [0, 0, 1.5, 1.5, 0, 0])
+    write_raw(path, {"time": time, "v(en)": en, "v(vdd)": np.full_like(time, 1.5),
+                     "v(vout)": vout})
+
+
+def test_supply_edges_from_deck():
+    enable, disable = load_bench().supply_edges()
+    assert enable == pytest.approx(0.2e-6) and disable == pytest.approx(3.8e-6)
+
+
+def test_supply_figures_known_answer(tmp_path):
+    supply_raw(tmp_path / "supply.raw", 5.0)
+    figures = dict(load_bench().supply_figures(tmp_path / "supply.raw", 0.2e-6, 3.8e-6))
+    assert figures["t_rise_us"] == pytest.approx(1.7, abs=1e-3)
+    assert figures["exit_dv_v"] == pytest.approx(0.05, abs=1e-4)
+
+
+def test_supply_rise_not_reached(tmp_path):
+    supply_raw(tmp_path / "supply.raw", 4.8)
+    figures = dict(load_bench().supply_figures(tmp_path / "supply.raw", 0.2e-6, 3.8e-6))
+    assert isinstance(figures["t_rise_us"], NotReached)
+    assert figures["exit_dv_v"] == pytest.approx(0.05, abs=1e-4)
+
+
+def test_supply_missing_raw_fails(tmp_path):
+    figures = load_bench().supply_figures(tmp_path / "supply.raw", 0.2e-6, 3.8e-6)
+    assert [name for name, _ in figures] == ["t_rise_us", "exit_dv_v"]
+    assert all(isinstance(value, MeasureError) for _, value in figures)
+
+
+def test_supply_deck_wires_top_level(tmp_path):
+    text = load_bench().supply_deck("header.spice", "netlist.spice")
+    assert ".subckt gwabs" in text and "xgwabs" in text
+    assert "hv_saves" not in text and "ip/" not in text
+    assert text.count(".include") == 2

@@ -1,0 +1,75 @@
+# Kit bipolars under the pump stages
+
+## 1. Bench
+
+Each pump stage's 5 V NMOS sit in an isolated p-well on the stage's VIN
+inside a deep n-well on its VOUT, and the transfer PMOS sit in an n-well in
+the same deep n-well. Every n+ diffusion in such a p-well is the emitter of a
+vertical NPN whose collector is the deep n-well, and every p+ diffusion of a
+5 V PMOS is the emitter of a vertical PNP into the substrate. Neither the
+schematic nor the extraction holds these bipolars
+(`junction_record.md` gives the forward bias that drives them).
+
+`gwabs/bipolar.py` adds the kit's bipolars to the extracted core netlist.
+Each drain or source net of an nfet_g5v0d10v5 in a p-well other than ground
+gets sky130_fd_pr__npn_05v5_W1p00L1p00 instances, with that p-well as base.
+The collector is the n-well net of the PMOS that share a drain or source net
+(well nets left out) with the NMOS of that p-well. Each drain or source net
+of a pfet_g5v0d10v5 gets sky130_fd_pr__pnp_05v5_W3p40L3p40 instances, with
+its n-well as base and VSS as collector. A net on its own well's potential
+gets none. The number of instances is the drawn diffusion area on the net
+over the kit device's emitter area, rounded, and at least one.
+
+On today's extracted core this gives 16 NPN and 8 PNP. Each pump node has
+1.45 um2 of n+ and 8.7 um2 of p+, and each boost-gate node has 0.29 um2 of
+n+, so every emitter net takes one instance. The schematic's junction areas
+(30 um2 of p+ on each pump node) would give three PNP a node instead.
+
+`benches/bipolar.py` drives the core with the stimulus of
+`benches/corecurve.sp` and holds VOUT at 2.0 and 5.0 V, once on the netlist
+as extracted and once with the bipolars. The row bjt_loss of
+`signoff/pump_core.toml` takes the larger loss of the two points, at most
+5 %. The bench runs 24 cycles and averages the last 4 at a 0.1 ns step. At
+ss_cold these gave each of the four currents of 60 cycles (last 20 averaged,
+50 ps step) within 0.54 %, and the loss within 0.04 points.
+
+## 2. Core current
+
+The figures below come from `signoff sim signoff/pump_core.toml bipolar
+--corner C` at each corner, on the core extracted from the layout of commit
+510daae, before the stage change.
+
+| Corner | VDD (V) | 2.0 V without (uA) | 2.0 V with (uA) | Loss (%) | 5.0 V without (uA) | 5.0 V with (uA) | Loss (%) | bjt_loss_pct |
+|---|---|---|---|---|---|---|---|---|
+| tt      | 1.50 | 133.71 |  99.43 | 25.64 |  83.02 |  82.15 | 1.05 | 25.64 |
+| ss_cold | 1.35 |  82.04 |  66.54 | 18.89 |  38.21 |  37.53 | 1.79 | 18.90 |
+| ss_hot  | 1.35 |  96.38 |  74.56 | 22.64 |  48.71 |  47.71 | 2.05 | 22.64 |
+| ff_cold | 1.65 | 179.66 | 127.58 | 28.99 | 121.71 | 120.69 | 0.84 | 28.99 |
+
+The row fails at every corner. The loss is largest at ff_cold and tt, so the
+row is judged there. Almost all of it is at 2.0 V, the low end of the rise.
+At 5.0 V the loss is 0.8 to 2.1 %.
+
+## 3. Supply rise and exit
+
+`make bipolar` runs the supply bench of `benches/supply.sp` at ss_cold and
+1.35 V twice at once, on the extracted core as it is and with the bipolars
+(`signoff sim signoff/bipolar/gwabs_bipolar.toml supply --corner ss_cold`).
+The pair took about 13 minutes. It is not part of CI. The figures below come
+from that run on the same core, before the stage change.
+
+| Figure | Without bipolars | With bipolars | Limit |
+|---|---|---|---|
+| t_rise_us | 2.157 | 2.676 | at most 2.5 |
+| exit_dv_v | 0.01245 | 0.01251 | at most 0.2 |
+
+With the bipolars the rise takes 0.52 us longer and misses the
+specification's 2.5 us. The exit error moves by less than 0.1 mV. The run
+without bipolars gives the rise of the last CI run (2.157 us).
+
+## 4. Limits of the bench
+
+The bench needs the extracted core. The schematic core is built of stage
+instances, so `gwabs/bipolar.py` finds no 5 V device in pump_core and the run
+fails. ngspice ignores five parameters of the kit's NPN model (dcap, gap1,
+gap2 and two whose names the kit's file garbled) and warns for each instance.
