@@ -5,13 +5,24 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+DEPS    := build/deps.stamp
 
 # Yosys's abc hangs on a long TMPDIR
 export TMPDIR := /tmp
 
 .PHONY: all deps layout sim logic flow test pytest signoff crossings records plots bipolar clean
 
-all: build/rtl/sequencer.spice build/benches/hv_saves.spice layout
+all: $(DEPS) build/rtl/sequencer.spice build/benches/hv_saves.spice layout
+
+# ----------------------------------------------------------------------------
+# Pinned Python packages
+# ----------------------------------------------------------------------------
+# Installed once per build folder, so that make and make sim run on a fresh
+# Python as make test does
+$(DEPS): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------------
 # Sequencer netlist
@@ -29,7 +40,7 @@ build/rtl/sequencer.spice: build/rtl/sequencer.v tools/sequencer_spice.py
 # ----------------------------------------------------------------------------
 layout: build/gds/pump_core.gds
 
-build/gds/pump_core.gds: layout/pump_core.py
+build/gds/pump_core.gds: layout/pump_core.py $(DEPS)
 	$(PYTHON) layout/pump_core.py
 
 # Picture for the docs, not part of CI
