@@ -8,7 +8,8 @@ GWABS plan review results
 The table below lists the faults found in the plan before design work, each with its failing
 case, the fix taken into the plan, and the bench or row that covers it. R1 to R9 come from the
 first review and S1 from a second reading of the plan. T1 to T5 come from the review of the plan's
-second round, after the first cut missed the rise at ss_cold. "Not yet covered" names the part
+second round, after the first cut missed the rise at ss_cold, and U1 to U5 from the review of its
+third round (junctions, every block drawn, margins). "Not yet covered" names the part
 that will cover a finding, and that part stands in ``signoff/pending`` until it is built. Rows
 named here without a configuration are in ``signoff/gwabs.toml``.
 
@@ -141,6 +142,59 @@ named here without a configuration are in ``signoff/gwabs.toml``.
      - None in the circuit. The ordering that fixes R1 pulls each pump node VDD below its level,
        so the junction is forward-biased by design. The extraction models none of the NPN, and
        the datasheet must state the risk.
-     - Supply figure junction_fwd_v (no row), in CI: 1.01 V at ss_cold and 1.35 V, 1.19 V at
-       ff_cold and 1.65 V, both about 0.3 us after enable, against the review's aim of about 0.5 V
-       (``doc/notes/junction_record.md``).
+     - Supply figures nplus_fwd_v and nplus_fwd_rise_v (no row, earlier junction_fwd_v), in
+       CI: 1.01 V at ss_cold and 1.35 V, 1.19 V at ff_cold and 1.65 V, both about 0.3 us after
+       enable, against the review's aim of about 0.5 V (``doc/notes/junction_record.md``).
+       The NPN itself is taken up by U1.
+   * - U1
+     - serious
+     - The kit's npn_05v5 and pnp_05v5 at every pump node cost 18 % of the core current at
+       2.0 V and 6 % at 5.0 V at ss_cold (schematic core), most of it through the PNP, whose p+
+       junction no run recorded.
+     - Record both junction kinds per phase. A bench adds the kit's bipolars to the extracted
+       core, at most 5 % lost. The p+ junction is to be kept off by design, but three attempts
+       did not do it without losing more current than the bipolars take
+       (``doc/notes/pump_junctions.md``).
+     - Supply figures nplus_fwd_* and pplus_fwd_* per phase in every supply run (no row). Row
+       bjt_loss (``bipolar`` bench, extracted core, ff_cold and tt), unmet and listed in
+       ``signoff/pending``: 29.0 % at ff_cold and 25.6 % at tt, at 2.0 V
+       (``doc/notes/bipolar.md``).
+   * - U2
+     - serious
+     - A body switch for the transfer PMOS's n-well gated by the opposite pump node has no gate
+       drive in the 1 to 3.5 ns after a cap rises, and none at rest, in a skip, on exit or with
+       en low, so the well floats and stage 4 would hold its nodes near 5 V after exit.
+     - The switched well of attempt 1 was run with two cross-gated switches and with a third
+       from the output gated by VIN. It kept the p+ junction within 0.23 V but cost 34 % of the
+       core current through the lost forward body bias, and was not adopted. The well stays on
+       the stage output, so every phase has a defined well and the exit path is unchanged.
+     - ``stagewell`` bench (well minus node and well minus output in rise, regulation, rest,
+       skip, exit and power-up, no row, ``doc/notes/stage_wells.md``); rows exit and startup.
+   * - U3
+     - serious
+     - The review run wired the PNP's base by port name, the lateral collector into the p-well
+       is in no kit model, and no supply run held the bipolars, so a rise "with the bipolars"
+       had no netlist behind it.
+     - The bench takes base and collector from the extracted well nets (the tub found through
+       the devices' shared nets) and the emitter count from the drawn diffusion area. ``make
+       bipolar`` runs the whole supply at ss_cold and 1.35 V with and without them. The lateral
+       path stays unmodelled.
+     - ``tests/test_bipolar.py``; ``make bipolar``, recorded in ``doc/notes/bipolar.md``: rise
+       2.157 us without and 2.676 us with the bipolars, which misses the 2.5 us limit, and exit
+       0.012 V in both.
+   * - U4
+     - serious
+     - A 20 % margin on device stress is 4.4 V, below VOUT itself. The rise goal of 2.0 us needs
+       about a fifth more mean current once the bipolars are counted, and caps of 2.6 pF would
+       leave "about 2 pF" and raise the ff_cold ripple towards the 200 mV goal.
+     - The stress goal is the 5.3 V budget, the ripple goal 200 mV, and the caps stay at
+       2.39 pF. The 2.0 us rise goal was not reached (``doc/notes/pump_junctions.md``), and the
+       2.5 us limit gates.
+     - Rows rise_time, ripple and device_stress at every corner.
+   * - U5
+     - moderate
+     - CI took 43 min on eight CPUs with ten supply runs in two waves, and more benches were to
+       join it, against 30 min and 180 CPU-minutes.
+     - The bipolar row runs at its two binding corners only. One extracted typical supply run
+       was timed first.
+     - Wall and CPU time of the clean-clone CI run (``doc/notes/supply_run_time.md``).

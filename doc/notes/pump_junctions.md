@@ -1,0 +1,93 @@
+# Pump stage junctions and the kit's bipolars
+
+## 1. Where the current goes
+
+Each pump node is a p+ source of a transfer PMOS in an n-well on the stage
+output, and an n+ drain of a precharge NMOS in a p-well on the stage input.
+With the kit's bipolars added (`bipolar.md`), the core loses 19 to 29 % of its
+current at VOUT 2.0 V and 1 to 2 % at 5.0 V on the extracted core. The cause
+was traced on the schematic core with the stimulus of `benches/corecurve.sp`
+at one held VOUT point (60 cycles, the last 20 averaged, 50 ps step, the inner
+nodes started near their operating point with `.ic`). The kit's bipolars were
+added to the stage as in the review run: npn_05v5_W1p00L1p00 with its emitter
+on A, B, GA and GB, base VIN and collector the transfer well, and
+pnp_05v5_W3p40L3p40 with its emitter on A and B, base the transfer well and
+collector VSS. These were exploration runs of this round, and their decks are
+not kept in the project.
+
+A 0 V source in series with stage 2's PNP collectors gave the collector
+charge in 1 ns bins of the 30 ns cycle (ss_cold, VOUT 2.0 V, three PNP a
+node). Nearly all of it flows in the 2 ns after each cap edge: 320 to 370 fC
+per edge, while A stands 0.88 V over its well until the other cap falls and
+the transfer PMOS turns on. In the 12 ns after the transfer, A stands 0.69 V
+over its well (the next stage's precharge has drawn the output down), and the
+collector charge there is below 2 fC a bin. The long forward phase that the
+review named costs little at -20 C. The cap-edge step costs nearly all.
+
+At ss_hot the loss has another form. With one PNP a node, stage 1's PNP
+collectors carried 274 uA at VOUT 2.0 V, against about 1 uA in each other
+stage, and the VDD current rose from 551 to 845 uA. Its cause was not traced
+further.
+
+## 2. Counting each junction once
+
+The bench of `bipolar.md` adds the bipolars beside the MOS devices, whose own
+source and drain diodes stay in the model, as in the review run. That counts
+each diffusion's junction twice. In a variant that set the MOS's own area and
+perimeter to zero on every terminal that carries an emitter, the schematic
+core at ss_cold gave 81.3 uA at 2.0 V with the bipolars against 79.1 uA
+without (a gain), and 36.4 against 36.9 uA at 5.0 V. At ss_hot it gave 62.9
+against 93.4 uA at 2.0 V, a loss of 33 % against 23 % in the bench's form.
+The two forms differ by more than the row's 5 %, so neither is a figure to
+design to. The bench keeps the review's form, which is the larger loss at
+ss_cold, where the rise is set.
+
+## 3. Attempts
+
+Attempt 1, a switched n-well. The transfer pair's n-well was taken off the
+stage output onto its own net, tied to the higher pump node by two 5 V PMOS
+(W 2 um, L 0.5 um), A to the well gated by B and B to the well gated by A,
+as the body-potential biasing of the reference's conventional stage. A third
+switch from the output to the well, gated by VIN, was tried for the exit. The
+p+ forward bias fell to 0.19 to 0.23 V at ss_cold and 2.0 V, but the core
+current fell from 79.1 to 52.3 uA without the bipolars (54.1 uA with the third
+switch) and to 44.2 uA with them. At ss_hot it gave 70.2 uA without and 39.6
+uA with the bipolars (junctions counted once). The well held 0.2, 0.5 and
+0.9 V above the output by a bench source gave 71.2, 59.8 and 42.2 uA, so the
+loss is the forward body bias that the tied well gives the transfer PMOS
+today. The switched well costs more current than the bipolars do, and with
+both caps up at rest and on exit no switch conducts, so the nodes of stage 4
+would stay near 5 V after exit. Not adopted.
+
+Attempt 2, a shorter cap-edge gap. With ideal phases, the time from one cap
+rising to the other falling was cut from 1.0 ns to 0.5 and 0.2 ns. At
+ss_cold and 2.0 V (three bipolars a node) the core gave 65.3, 71.3 and
+79.3 uA with the bipolars against 79.1, 80.9 and 81.8 uA without, a loss of
+17, 12 and 3 %. At ss_hot (one a node, junctions counted once) a 0.2 ns gap
+still gave 67.0 against 94.8 uA. The clock generator's gap is 1.1 to 1.6 ns
+at ss_cold and at least 1.0 ns at ff_cold (row clk_nonoverlap), because both
+caps must never be low at once. Not adopted.
+
+Attempt 3, the cap-up edge delayed in the stage. The second inverter of each
+bottom-plate driver pulls its output down only when the cap is to rise, so a
+weak NMOS there (XMA2N and XMB2N at W 0.6 um or 0.42 um, L 0.3 um, against
+4 um in two fingers) delays the cap-up edge alone and shortens the gap at the
+caps without letting both fall at once. With ideal phases at ss_cold and
+2.0 V (W 0.6 um, three bipolars a node) the loss fell to 2.9 % with a 1.0 ns
+gap (76.6 against 78.9 uA) but stayed at 16 % with a 1.6 ns gap (63.9 against
+76.4 uA). At ss_hot (W 0.42 um, L 0.3 um, one a node, junctions counted once)
+it was 12 % at 1.0 ns and 25 % at 1.6 ns. The delay is a MOS delay against
+the clock generator's RC-timed gap, so it cannot hold the gap short at every
+corner. RESULT_DRV
+
+## 4. Standing
+
+No attempt kept the p+ junctions within 0.4 V in every phase without losing
+more current than the bipolars take, so the stage is unchanged and the core is
+not redrawn. The junction record of every supply run gives the forward bias of
+both kinds per phase (`junction_record.md`), the row bjt_loss stands in
+`signoff/pending` with its best figure, and the rise with the bipolars is in
+`bipolar.md`. None of the attempts raised the core current without the
+bipolars by more than 3.5 % at 2.0 V (the 0.2 ns gap), against the roughly 8 %
+that a rise of 2.0 us needs from 2.157 us, so the rise goal of 2.0 us is not
+reached either.
