@@ -23,8 +23,8 @@ XMA1N  PA1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.244 as=0.244 pd=2.26 ps=2.26                    $ 3 fF phase load, tt
 XMA1P  PA1 PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 + ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMA2N  PA2 PA1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2N  PA2 PA1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
++ ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMA2P  PA2 PA1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMA3N  PA  PA2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8
@@ -37,8 +37,8 @@ XMB1N  PB1 PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMB1P  PB1 PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 + ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMB2N  PB2 PB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2N  PB2 PB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
++ ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMB2P  PB2 PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB3N  PB  PB2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8
