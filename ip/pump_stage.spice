@@ -19,12 +19,15 @@ XCB    B   PB  sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 XCB2   B   PB  sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 
 * side A, PH1 high pulls PA low
+* The weak second NMOS delays the cap-up edge alone, so the other cap falls
+* soon after this one rises. While both are up the risen node stands over its
+* n-well and the p+ junction's PNP takes charge to the substrate.
 XMA1N  PA1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.244 as=0.244 pd=2.26 ps=2.26                    $ 3 fF phase load, tt
 XMA1P  PA1 PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 + ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMA2N  PA2 PA1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
-+ ad=0.174 as=0.174 pd=1.78 ps=1.78
++ ad=0.174 as=0.174 pd=1.78 ps=1.78                    $ weak on purpose: delays cap-up only
 XMA2P  PA2 PA1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMA3N  PA  PA2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8

@@ -20,7 +20,7 @@ VIA3_PITCH    = 2.0      # via3 grid on a top plate
 # width per finger, length, fingers
 MA1N          = (0.84, 0.15, 1)
 MA1P          = (1.68, 0.15, 1)
-MA2N          = (0.6,  0.15, 1)
+MA2N          = (0.6,  0.15, 1)   # weak: delays cap-up
 MA2P          = (4.0,  0.15, 2)
 MA3N          = (2.5,  0.15, 8)
 MA3P          = (3.0,  0.15, 16)

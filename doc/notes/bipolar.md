@@ -47,7 +47,21 @@ The figures below come from `signoff sim signoff/pump_core.toml bipolar
 | ff_cold | 1.65 | 179.66 | 127.58 | 28.99 | 121.71 | 120.69 | 0.84 | 28.99 |
 
 The row fails at every corner. The loss is largest at ff_cold and tt, so the
-row is judged there. Almost all of it is at 2.0 V, the low end of the rise.
+row is judged there (`signoff/gwabs.toml`, where the row now stands because
+it is unmet).
+
+With the cap-up edge delayed in the plate drivers (`pump_junctions.md`,
+attempt 3), the same bench on the redrawn core gave the figures below, in
+`signoff sim signoff/pump_core.toml bipolar --corner ss_cold,ss_hot,ff_cold,tt`.
+
+| Corner | 2.0 V without (uA) | 2.0 V with (uA) | Loss (%) | 5.0 V without (uA) | 5.0 V with (uA) | Loss (%) | bjt_loss_pct |
+|---|---|---|---|---|---|---|---|
+| tt      | 133.32 | 108.16 | 18.87 | 83.15 | 82.29 | 1.04 | 18.88 |
+| ss_cold |  82.12 |  77.14 |  6.06 | 38.38 | 37.69 | 1.79 |  6.06 |
+| ss_hot  |  95.78 |  84.92 | 11.34 | 48.95 | 47.96 | 2.03 | 11.34 |
+| ff_cold | 179.63 | 134.48 | 25.14 | 121.72 | 120.72 | 0.82 | 25.14 |
+
+The row still fails at every corner, and ff_cold and tt are still the worst. Almost all of it is at 2.0 V, the low end of the rise.
 At 5.0 V the loss is 0.8 to 2.1 %.
 
 ## 3. Supply rise and exit
@@ -66,6 +80,17 @@ from that run on the same core, before the stage change.
 With the bipolars the rise takes 0.52 us longer and misses the
 specification's 2.5 us. The exit error moves by less than 0.1 mV. The run
 without bipolars gives the rise of the last CI run (2.157 us).
+
+The same run on the redrawn core, with the cap-up edge delayed, gave the
+figures below.
+
+| Figure | Without bipolars | With bipolars | Limit |
+|---|---|---|---|
+| t_rise_us | 2.144 | 2.445 | at most 2.5 |
+| exit_dv_v | 0.01245 | 0.01251 | at most 0.2 |
+
+With the bipolars the rise now meets the specification's 2.5 us, with 0.055 us
+to spare.
 
 ## 4. Limits of the bench
 

@@ -68,26 +68,44 @@ still gave 67.0 against 94.8 uA. The clock generator's gap is 1.1 to 1.6 ns
 at ss_cold and at least 1.0 ns at ff_cold (row clk_nonoverlap), because both
 caps must never be low at once. Not adopted.
 
-Attempt 3, the cap-up edge delayed in the stage. The second inverter of each
-bottom-plate driver pulls its output down only when the cap is to rise, so a
-weak NMOS there (XMA2N and XMB2N at W 0.6 um or 0.42 um, L 0.3 um, against
-4 um in two fingers) delays the cap-up edge alone and shortens the gap at the
-caps without letting both fall at once. With ideal phases at ss_cold and
-2.0 V (W 0.6 um, three bipolars a node) the loss fell to 2.9 % with a 1.0 ns
-gap (76.6 against 78.9 uA) but stayed at 16 % with a 1.6 ns gap (63.9 against
-76.4 uA). At ss_hot (W 0.42 um, L 0.3 um, one a node, junctions counted once)
-it was 12 % at 1.0 ns and 25 % at 1.6 ns. The delay is a MOS delay against
-the clock generator's RC-timed gap, so it cannot hold the gap short at every
-corner. RESULT_DRV
+Attempt 3, the cap-up edge delayed in the stage (adopted). The second
+inverter of each bottom-plate driver pulls its output down only when the cap is
+to rise, so a weak NMOS there delays the cap-up edge alone and shortens the
+gap at the caps. With ideal phases on the schematic core at ss_cold and 2.0 V
+(three bipolars a node), XMA2N and XMB2N at W 0.6 um (against 4 um in two
+fingers) cut the loss to 2.9 % with a 1.0 ns gap (76.6 against 78.9 uA), but
+left 16 % with a 1.6 ns gap (63.9 against 76.4 uA). At W 0.42 um and L 0.3 um
+the delay grew past a 1.0 ns gap at ss_cold and ss_hot, where both plates
+stood below VDD/2 for about 0.45 ns at each boundary, and the core lost 4.5 %
+of its current without the bipolars. No corner showed both plates low at
+W 0.6 um with a 1.0 ns gap (ss_cold, ss_hot, tt and ff_cold).
+
+W 0.6 um was taken into the stage and the layout. On the extracted core the
+bipolar bench (`signoff sim signoff/pump_core.toml bipolar`, before the row
+moved to the supply configuration) gave the losses at 2.0 V below.
+
+| Corner | Before (%) | W 0.6 um (%) |
+|---|---|---|
+| ss_cold | 18.9 | 6.1 |
+| ss_hot | 22.6 | 11.3 |
+| tt | 25.6 | 18.9 |
+| ff_cold | 29.0 | 25.1 |
+
+The delay is a MOS delay against the clock generator's RC-timed gap, so it is
+longest at the slow corners, where the rise is set, and shortest at ff_cold,
+where the pump has current to spare. `make bipolar` on the extracted core
+gave a rise of 2.144 us without and 2.445 us with the bipolars at ss_cold and
+1.35 V (2.157 and 2.676 us before), and the W 0.42 um, L 0.3 um variant gave
+2.111 and 2.295 us. That variant was not taken because of the overlap above.
 
 ## 4. Standing
 
-No attempt kept the p+ junctions within 0.4 V in every phase without losing
-more current than the bipolars take, so the stage is unchanged and the core is
-not redrawn. The junction record of every supply run gives the forward bias of
-both kinds per phase (`junction_record.md`), the row bjt_loss stands in
-`signoff/pending` with its best figure, and the rise with the bipolars is in
-`bipolar.md`. None of the attempts raised the core current without the
-bipolars by more than 3.5 % at 2.0 V (the 0.2 ns gap), against the roughly 8 %
-that a rise of 2.0 us needs from 2.157 us, so the rise goal of 2.0 us is not
-reached either.
+The stage keeps its well on the stage output and its cross-coupled transfer
+pair, with the cap-up edge delayed. The row bjt_loss is still missed at
+ff_cold and tt and stands in `signoff/pending` with its best figure. The p+
+junctions still stand more than 0.4 V forward in the rise, at rest and on exit
+(`stage_wells.md` and the supply runs' junction record), and that too stands in
+`signoff/pending`. None of the attempts raised the core current without the
+bipolars by more than 3.5 % at 2.0 V, against the roughly 8 % that a rise of
+2.0 us needs, so the rise goal of 2.0 us is not reached. The best rise at
+ss_cold and 1.35 V is 2.144 us without the bipolars (`make bipolar`).
