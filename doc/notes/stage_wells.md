@@ -75,3 +75,25 @@ during the rise and during the exit. In regulation, at rest and in skips it
 reaches 0.66 V at ff_cold and 0.50 V at tt. outfwd is 0 at every phase by
 construction, since the well is the output. It becomes a live figure once the
 well is moved to a net of its own on the deck's well line.
+
+## 4. With the cap-up edge delayed
+
+The stage was then changed to delay the cap-up edge in its plate drivers
+(`pump_junctions.md`, attempt 3). The same bench on the changed schematic
+stage (`signoff sim signoff/gwabs.toml stagewell --corner
+ss_cold,ss_hot,ff_cold,tt`) gave the figures below.
+
+| Figure (V)           | ss_cold | ss_hot | ff_cold | tt    |
+|----------------------|---------|--------|---------|-------|
+| nodefwd_rise_v       | 0.940   | 0.880  | 1.133   | 1.017 |
+| nodefwd_regulation_v | 0.278   | 0.293  | 0.652   | 0.487 |
+| nodefwd_rest_v       | 0.364   | 0.348  | 0.664   | 0.508 |
+| nodefwd_skip_v       | 0.365   | 0.348  | 0.664   | 0.508 |
+| nodefwd_exit_v       | 0.919   | 0.695  | 0.923   | 0.826 |
+| nodefwd_powerup_v    | 0.0002  | 0.0004 | 0.0004  | 0.0004 |
+
+The peak of the rise falls by 0.02 to 0.08 V and the regulation peak by up to
+0.07 V at the slow corners. The bench's ideal phases keep a 1 ns gap, so the
+delay shortens the time over the well more than its height. Rest, skip and
+exit are unchanged, and the junction still stands more than 0.4 V forward in
+the rise and on exit at every corner.
