@@ -19,7 +19,6 @@ from gwabs.raw import RawFileError, read_raw  # noqa: E402
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
-CORE_STIMULUS = os.path.join(ROOT, "benches", "corecurve.sp")
 SUPPLY_DECK   = os.path.join(ROOT, "benches", "supply.sp")
 TOP_LEVEL     = os.path.join(ROOT, "ip", "gwabs.spice")
 MODEL_BENCH   = os.path.join(ROOT, "benches", "model.py")
@@ -27,13 +26,9 @@ CORE_CELL     = "pump_core"
 
 POINTS  = (2.0, 5.0)            # held VOUT, V
 
-# 24 cycles with the last 4 averaged at a 0.1 ns step gave each of the four
-# currents of 60 cycles with the last 20 at 50 ps within 0.54 % at ss_cold, and
-# the loss within 0.04 points. 20 cycles came within 0.95 % but put the loss
-# at 2.0 V 0.75 points low, and 16 cycles were 1.7 % off.
-CYCLES  = 24
-AVERAGE = 4                     # last cycles averaged
-STEP    = 100e-12               # largest time step
+# The model bench's 24 cycles, the last 4 averaged at a 0.1 ns step. With
+# ideal phases these gave each of the four currents of 60 cycles with the last
+# 20 at 50 ps within 0.54 % at ss_cold, and the loss within 0.04 points.
 
 
 def point_name(vout):
@@ -63,66 +58,22 @@ def write_netlists(work, source):
     return paths
 
 
-def deck_body(path, last=None):
-    """Lines of a bench deck after its title, without .include lines, up to
-    and including the first line that starts with last."""
+def deck_body(path):
+    """Lines of a bench deck after its title, without .include lines."""
     with open(path) as f:
         lines = f.read().splitlines()[1:]
-    body = []
-    for line in lines:
-        if re.match(r"\s*\.include\s", line, re.IGNORECASE):
-            continue
-        body.append(line)
-        if last and line.upper().startswith(last):
-            return body
-    if last:
-        raise RunError(f"{path}: no line starting with {last}")
-    return body
+    return [line for line in lines if not re.match(r"\s*\.include\s", line, re.IGNORECASE)]
 
 
 # ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
-def set_params(text, values, path):
-    """Set each .param of values in a deck's text; each must be there once."""
-    for name, value in values.items():
-        text, found = re.subn(rf"^\.param\s+{name}\s*=.*$", f".param {name} = {value}", text,
-                              flags=re.MULTILINE | re.IGNORECASE)
-        if found != 1:
-            raise RunError(f"{path}: {found} .param {name} lines")
-    return text
-
-
-def core_deck(header, netlist_path, vhold, vdd, cycles=CYCLES, average=AVERAGE, step=STEP):
-    with open(netlist_path) as f:
-        netlist = f.read()
-
-    # Supplies, phases, kit drivers, wire loads and XCORE come from corecurve.sp,
-    # with its cycles and held VOUT set here; its .ic, run and measures are left behind.
-    stimulus = "\n".join(deck_body(CORE_STIMULUS, last="XCORE"))
-    stimulus = set_params(stimulus, {"ncyc": cycles, "navg": average, "vhold": vhold},
-                          CORE_STIMULUS)
-    initial = load_model_bench().initial_conditions(netlist, vdd, vhold)
-    return f"""* bipolar bench: pump core into VOUT held at {vhold} V
-.include {header}
-.include {netlist_path}
-{stimulus}
-
-{initial}
-.save i(vout)
-.tran {step:.4g} {{tstop}}
-
-.csparam tavg  = {{tavg}}
-.csparam tstop = {{tstop}}
-
-.control
-run
-meas tran iout_avg avg i(vout) from=$&tavg to=$&tstop
-let iout_ua = iout_avg*1e6
-echo "iout_ua = $&iout_ua"
-.endc
-.end
-"""
+def core_deck(header, netlist_path, vhold, vdd, fclk):
+    # The model bench's deck: the core driven by the clock generator, whose
+    # cap-phase gap (1.0 to 1.5 ns over the corners) sets how long a risen
+    # node stands over its well. Ideal phases with a fixed 1.0 ns gap gave a
+    # third of the loss at ss_cold.
+    return load_model_bench().deck(header, netlist_path, vdd, fclk, vhold)
 
 
 def loss_pct(without, with_bipolars):
@@ -143,6 +94,7 @@ def run_core():
     work = bench_setting("dir")
     header = bench_setting("header")
     vdd = bench_setting("vdd")
+    fclk = bench_setting("fclk")
     plain, with_bipolars = write_netlists(work, bench_setting("netlist"))
 
     # four runs, one after the other
@@ -151,7 +103,8 @@ def run_core():
         pair = []
         for tag, netlist in (("", plain), ("_bjt", with_bipolars)):
             folder = os.path.join(work, f"vout_{point_name(vhold)}{tag}")
-            figures = run_deck(folder, core_deck(header, netlist, vhold, vdd), ("iout_ua",))
+            figures = run_deck(folder, core_deck(header, netlist, vhold, vdd, fclk),
+                               ("iout_ua",))
             pair.append(figures["iout_ua"])
         currents[vhold] = tuple(pair)
 

@@ -152,13 +152,13 @@ named here without a configuration are in ``signoff/gwabs.toml``.
        2.0 V and 6 % at 5.0 V at ss_cold (schematic core), most of it through the PNP, whose p+
        junction no run recorded.
      - Record both junction kinds per phase. A bench adds the kit's bipolars to the extracted
-       core, at most 5 % lost. The p+ junction is to be kept off by design, but three attempts
-       did not do it without losing more current than the bipolars take
-       (``doc/notes/pump_junctions.md``).
+       core, at most 5 % lost. Most of the loss flows in the 1 to 2 ns after a cap rises and
+       before the other falls. The plate drivers now delay the cap-up edge, which shortens that
+       time. No attempt kept the p+ junction off without losing more current than the bipolars
+       take (``doc/notes/pump_junctions.md``).
      - Supply figures nplus_fwd_* and pplus_fwd_* per phase in every supply run (no row). Row
        bjt_loss (``bipolar`` bench, extracted core, ff_cold and tt), unmet and listed in
-       ``signoff/pending``: 29.0 % at ff_cold and 25.6 % at tt, at 2.0 V
-       (``doc/notes/bipolar.md``).
+       ``signoff/pending`` with its figures at ff_cold and tt (``doc/notes/bipolar.md``).
    * - U2
      - serious
      - A body switch for the transfer PMOS's n-well gated by the opposite pump node has no gate
@@ -180,16 +180,16 @@ named here without a configuration are in ``signoff/gwabs.toml``.
        bipolar`` runs the whole supply at ss_cold and 1.35 V with and without them. The lateral
        path stays unmodelled.
      - ``tests/test_bipolar.py``; ``make bipolar``, recorded in ``doc/notes/bipolar.md``: rise
-       2.157 us without and 2.676 us with the bipolars, which misses the 2.5 us limit, and exit
-       0.012 V in both.
+       2.157 us without and 2.676 us with the bipolars before the cap-up delay, 2.144 and
+       2.445 us after it, and exit 0.012 V in all four runs.
    * - U4
      - serious
      - A 20 % margin on device stress is 4.4 V, below VOUT itself. The rise goal of 2.0 us needs
        about a fifth more mean current once the bipolars are counted, and caps of 2.6 pF would
        leave "about 2 pF" and raise the ff_cold ripple towards the 200 mV goal.
      - The stress goal is the 5.3 V budget, the ripple goal 200 mV, and the caps stay at
-       2.39 pF. The 2.0 us rise goal was not reached (``doc/notes/pump_junctions.md``), and the
-       2.5 us limit gates.
+       2.39 pF. The 2.0 us rise goal was not reached (``doc/notes/pump_junctions.md``, item
+       rise_goal in ``signoff/pending``), and the 2.5 us limit gates.
      - Rows rise_time, ripple and device_stress at every corner.
    * - U5
      - moderate
@@ -198,3 +198,52 @@ named here without a configuration are in ``signoff/gwabs.toml``.
      - The bipolar row runs at its two binding corners only. One extracted typical supply run
        was timed first.
      - Wall and CPU time of the clean-clone CI run (``doc/notes/supply_run_time.md``).
+
+
+2. Review of the stage change
+=============================
+
+The cap-up delay in the plate drivers (``doc/notes/pump_junctions.md``, attempt 3) changes the
+stage's timing, so one reviewer who had no part in it read it with the requirements, the plan,
+the change and the figures measured for it, and ran eight simulations of their own on the
+schematic and extracted cores with the clock generator. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - The bipolar bench drove the core with ideal phases and a fixed 1.0 ns gap, while the clock
+       generator's gap is 1.52 ns at ss_cold, 1.40 ns at ss_hot, 1.16 ns at tt and 1.03 ns at
+       ff_cold. With the clock generator the extracted core at ss_cold and 2.0 V lost 17.1 % to
+       the bipolars (89.3 against 74.1 uA), against 6.1 % on the ideal phases. At the caps one
+       rises 0.74 to 0.92 ns before the other falls.
+     - The bench now drives the core from the clock generator, as the model bench does.
+     - Row bjt_loss (``bipolar`` bench) at ff_cold and tt, figures at all four corners in
+       ``doc/notes/bipolar.md``.
+   * - V2
+     - moderate
+     - bjt_loss still fails at ff_cold and tt (25.1 and 18.9 % on ideal phases, 20.3 % at tt on
+       the clock generator). The delay follows the transistor corner while the gap does not, so
+       it adds 0.62 ns at ss_cold but only 0.38 ns at tt and 0.25 ns at ff_cold.
+     - The change is not counted as closing the row, which stands in ``signoff/pending``.
+     - Row bjt_loss.
+   * - V3
+     - minor
+     - The rise with the bipolars at ss_cold and 1.35 V is 2.445 us, 55 ns inside the 2.5 us
+       limit and short of the 2.0 us goal, and only ``make bipolar`` records it.
+     - Recorded as short of the goal (item rise_goal in ``signoff/pending``).
+     - ``make bipolar`` (``doc/notes/bipolar.md``).
+
+The reviewer found no fault in the change itself. Both caps were never low at once (the first
+cap was up at least 0.74 ns before the other fell, at every corner, at 2.0 and 5.0 V, and at
+ff_cold with 1.35 V). The core's VDD current moved by -2.8 to +1.8 uA, its current at 5.0 V by
+less than 0.5 %, and the weak NMOS's threshold spread (11.2 mV sigma) moves the delay by about
+20 ps. Rest, skip, exit, power-up and device stress were read from the netlists and not
+simulated by the reviewer; the supply, power-up and skip rows cover them in CI.

@@ -1,4 +1,20 @@
-* stand-in core and phase drivers for the bipolar bench
+* stand-in core, clock generator and drivers for the bipolar bench
+.subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X
+R1 A X 1k
+.ends sky130_fd_sc_hd__clkbuf_4
+
+.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
+R1 A X 1k
+.ends sky130_fd_sc_hd__buf_1
+
+.subckt clkgen CLK RUN BELOW PH0 PH1 PH2 PH3 VDD VSS
+R0 PH0 VSS 1k
+R1 PH1 VSS 1k
+R2 PH2 VSS 1k
+R3 PH3 VSS 1k
+RC CLK VSS 1meg
+.ends clkgen
+
 .subckt sky130_fd_sc_hd__buf_8 A VGND VNB VPB VPWR X
 R1 A X 1k
 .ends sky130_fd_sc_hd__buf_8

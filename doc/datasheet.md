@@ -94,7 +94,8 @@ and the gate netlist in Icarus.
 | Model against the extracted core at 5.0 V | model_agreement | every corner | -7.19 % | +1.33 % | within 10 % | ss_hot |
 | Core current into 5.0 V, clock generator driving | pump_current_clk | ss_cold | 36.87 uA | | at least 25 uA | ss_cold |
 | VOUT peak from 1.2 V (stretch) | low_supply | tt, 1.2 V | 4.978 V | | at least 4.9 V | tt |
-| Lowest pump node below its VIN during the rise (record, review T5) | none | supply runs | 0.88 V | 1.19 V | none | ff_cold 1.65 V |
+| Forward bias of an n+ pump-node junction into its p-well (record) | none | supply runs, nplus_fwd_v | NPLUS_LO | NPLUS_HI | none | NPLUS_AT |
+| Forward bias of a p+ pump-node junction into its n-well (record) | none | supply runs, pplus_fwd_v | PPLUS_LO | PPLUS_HI | none | PPLUS_AT |
 
 The project's own block rows were met at every corner they name: no runt phase (clk_runts),
 non-overlap 1.08 to 1.64 ns (clk_nonoverlap, clk_nonoverlap_max), shortest precharge pulse
@@ -228,11 +229,18 @@ read beyond its run.
 - Periodic noise. ngspice has no periodic noise analysis and its devices are silent in transient,
   so the comparator's noise is an estimate from `.noise` at the integration bias over the
   integration window (section 4), not a simulation of the clocked circuit.
-- The vertical NPN of review T5. During the rise a pump node falls below its VIN, and the
-  precharge NMOS's n+ to p-well junction is forward-biased by 0.88 to 1.19 V in the supply runs (1.01 V at ss_cold and 1.35 V, 1.19 V at ff_cold and 1.65 V, about 0.1 us after enable). With the deep
-  n-well on the stage output this junction is the emitter of a vertical NPN that returns charge
-  from the stage output. Neither the schematic nor the extraction models that device, so its
-  effect on the rise and the substrate is not simulated.
+- The parasitic bipolars of review T5 and U1. Each n+ pump-node diffusion in a stage's p-well is
+  the emitter of a vertical NPN into the deep n-well, and each p+ source of a transfer PMOS the
+  emitter of a PNP into the substrate. Neither the schematic nor the extraction holds them, so
+  the rows above are without them. The kit's npn_05v5 and pnp_05v5, added to the extracted core
+  by the `bipolar` bench with the clock generator driving, take 15.8 % (ss_cold) to 24.5 % (ff_cold) of the core current at
+  VOUT 2.0 V and at most about 2 % at 5.0 V (`doc/notes/bipolar.md`). The row bjt_loss (at most
+  5 %) is not met and stands in `signoff/pending`. `make bipolar` ran the whole supply at ss_cold
+  and 1.35 V with them: the rise took 2.445 us against 2.144 us without, inside the 2.5 us limit,
+  and the exit error was 0.013 V in both. The p+ junctions stand up to 1.13 V forward of their
+  n-well in the rise and up to 0.92 V on exit (stage bench, `doc/notes/stage_wells.md`), and the
+  supply runs record both junction kinds per phase. The lateral PNP into the p-well is in no kit
+  model and is not simulated.
 - Mismatch. The 30-sample mismatch run covers the divider and comparator (trip point). Pump
   mismatch enters only the model's records. No supply run is simulated with mismatch.
 - Layout. Only the pump core is drawn and extracted. The other blocks are schematics with

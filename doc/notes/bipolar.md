@@ -25,8 +25,8 @@ On today's extracted core this gives 16 NPN and 8 PNP. Each pump node has
 n+, so every emitter net takes one instance. The schematic's junction areas
 (30 um2 of p+ on each pump node) would give three PNP a node instead.
 
-`benches/bipolar.py` drives the core with the stimulus of
-`benches/corecurve.sp` and holds VOUT at 2.0 and 5.0 V, once on the netlist
+`benches/bipolar.py` first drove the core with the stimulus of
+`benches/corecurve.sp` (now with the clock generator, section 2) and holds VOUT at 2.0 and 5.0 V, once on the netlist
 as extracted and once with the bipolars. The row bjt_loss of
 `signoff/pump_core.toml` takes the larger loss of the two points, at most
 5 %. The bench runs 24 cycles and averages the last 4 at a 0.1 ns step. At
@@ -61,7 +61,24 @@ attempt 3), the same bench on the redrawn core gave the figures below, in
 | ss_hot  |  95.78 |  84.92 | 11.34 | 48.95 | 47.96 | 2.03 | 11.34 |
 | ff_cold | 179.63 | 134.48 | 25.14 | 121.72 | 120.72 | 0.82 | 25.14 |
 
-The row still fails at every corner, and ff_cold and tt are still the worst. Almost all of it is at 2.0 V, the low end of the rise.
+The row still fails at every corner, and ff_cold and tt are still the worst.
+
+These runs drove the core with ideal phases and a fixed 1.0 ns gap from one
+cap phase rising to the other falling. The clock generator's gap is 1.0 to
+1.5 ns over the corners, and a review of the change showed that the ideal
+phases understate the loss (`design_review.rst`, V1). The bench now drives the
+core from the clock generator through the model bench's deck. On the redrawn
+core it gave the figures below, in `signoff sim signoff/gwabs.toml bipolar
+--corner ss_cold,ss_hot,ff_cold,tt` (2.6 minutes for the four corners at once).
+
+| Corner | 2.0 V without (uA) | 2.0 V with (uA) | Loss (%) | 5.0 V without (uA) | 5.0 V with (uA) | Loss (%) | bjt_loss_pct |
+|---|---|---|---|---|---|---|---|
+| tt      | 139.43 | 111.53 | 20.01 |  80.05 |  79.11 | 1.18 | 20.01 |
+| ss_cold |  89.43 |  75.26 | 15.85 |  37.03 |  36.52 | 1.37 | 15.85 |
+| ss_hot  |  99.80 |  82.74 | 17.09 |  44.87 |  43.93 | 2.10 | 17.09 |
+| ff_cold | 187.34 | 141.45 | 24.50 | 119.44 | 118.39 | 0.88 | 24.50 |
+
+The row is judged at ff_cold and tt, where the loss is largest. Almost all of it is at 2.0 V, the low end of the rise.
 At 5.0 V the loss is 0.8 to 2.1 %.
 
 ## 3. Supply rise and exit

@@ -78,7 +78,7 @@ capacitances are read from the netlist that its pex check writes
 | Figure | Value |
 |---|---|
 | Core area | 36,098 um2 |
-| Wiring capacitance, whole core | 3,094 fF |
+| Wiring capacitance, whole core | 3,094 fF (3,089 fF with the weak driver NMOS, below) |
 | Top plate of one pump cap to all other nets except its own bottom plate | 24.8 fF, 1.0% of 2.39 pF (budget 8%) |
 | Bottom plate of one pump cap to all other nets except its own top plate | 38.4 fF, 1.6% of 2.39 pF (budget 3%) |
 | Between the plates of one pump cap, beside the MIM device | 102.3 fF |
@@ -124,6 +124,15 @@ The checks took the times below in the same run on this 8-core machine.
 
 Not run here: mismatch, antenna and density rules (signoff leaves them out for
 this cell).
+
+The second inverter's NMOS of each bottom-plate driver was later cut from two
+2.0 um fingers to one 0.6 um finger, to delay the cap-up edge
+(`pump_junctions.md`). `signoff run signoff/pump_core.toml --only drc,lvs,pex`
+on that layout was clean, the area stayed 36,098 um2, and the plate figures
+read from its pex netlist as above (top plate 24.8 fF or 1.0 %, bottom plate
+38.4 fF or 1.6 %, in all eight half stages within 0.3 fF). The whole core's
+wiring capacitance fell to 3,089 fF. `doc/pump_core_layout.png` was drawn again
+from that layout.
 
 ## 4. Failures met while drawing
 

@@ -91,7 +91,10 @@ moved to the supply configuration) gave the losses at 2.0 V below.
 | tt | 25.6 | 18.9 |
 | ff_cold | 29.0 | 25.1 |
 
-The delay is a MOS delay against the clock generator's RC-timed gap, so it is
+These figures are on ideal phases with a 1.0 ns gap. Driven by the clock
+generator, whose gap is 1.0 to 1.5 ns, the same core lost 15.8 % at ss_cold,
+17.1 % at ss_hot, 20.0 % at tt and 24.5 % at ff_cold (`bipolar.md`). The
+delay is a MOS delay against the clock generator's RC-timed gap, so it is
 longest at the slow corners, where the rise is set, and shortest at ff_cold,
 where the pump has current to spare. `make bipolar` on the extracted core
 gave a rise of 2.144 us without and 2.445 us with the bipolars at ss_cold and
