@@ -11,7 +11,10 @@ Four pump stages in series lift VDD to VOUT. Each stage precharges its two pump 
 transfers charge out through a cross-coupled 5 V PMOS pair. A local inverter drives the bottom
 plate of each 2.39 pF MIM pump capacitor full-swing, and each node between stages holds a 2 pF MIM
 reservoir. The stage follows "Design of a Low-Area DC-DC Converter for 1.5 V 256 kb eFlash Memory
-IPs" (translated title), section 2 and Fig. 4.
+IPs" (translated title), section 2 and Fig. 4. Each bottom-plate driver delays its cap's rising
+edge by a weak NMOS, so the other cap falls soon after this one rises. That shortens the time a
+risen pump node stands over the transfer PMOS's n-well, where its p+ junction drives the
+parasitic PNP into the substrate.
 
 The four phases come from a clock generator built from standard-Vt transistors, whose delays are
 RC stages of res_high_po and MIM read by low-Vt detectors, so they hold from ss_cold to ff_cold.
@@ -114,10 +117,12 @@ unmet figures and parts not yet built.
     make crossings  # block benches at the crossings of the ranges (not in CI)
     make records    # model records over load, supply and mismatch (not in CI)
     make plots      # datasheet curves from finished runs (not in CI)
+    make bipolar    # supply at ss_cold with and without the kit's bipolars in the
+                    # extracted core (not in CI)
 
 Other tools used: ngspice, Yosys (with read_slang), Magic, Netgen, KLayout, Icarus Verilog,
 OpenROAD with the flow scripts in `$FLOW_HOME`, and Python 3. The Python packages (numpy, pytest,
-gdstk) are pinned in `requirements.txt`, and `make test` installs them. `make plots` installs the
+gdstk) are pinned in `requirements.txt`, and `make`, `make sim` and `make test` install them. `make plots` installs the
 pinned matplotlib of `doc/requirements.txt`. The kit is found through `$PDK_ROOT`.
 
 The last whole CI run took 27.7 minutes on eight CPUs and 160 CPU-minutes in all. The ten supply

@@ -13,7 +13,9 @@ Four pump stages in series lift VDD to VOUT. Each stage precharges its two pump 
 transfers charge out through a cross-coupled 5 V PMOS pair. A local inverter drives the bottom
 plate of each 2.39 pF MIM pump capacitor full-swing, and each node between stages holds a 2 pF
 MIM reservoir. The stage follows "Design of a Low-Area DC-DC Converter for 1.5 V 256 kb eFlash
-Memory IPs" (translated title), section 2 and Fig. 4. A four-phase clock generator, a
+Memory IPs" (translated title), section 2 and Fig. 4. Each bottom-plate driver delays its cap's
+rising edge, which shortens the time a risen pump node stands over the transfer PMOS's n-well.
+A four-phase clock generator, a
 res_high_po divider into a StrongARM comparator, a sequencer in sky130_fd_sc_hd cells, a latching
 level shifter and a 5 V discharge PMOS complete the supply.
 

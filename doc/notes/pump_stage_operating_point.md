@@ -87,3 +87,12 @@ A 100-cycle run at ss_cold gave 23.89, 23.88 and 23.88 uA over cycles 20 to
 40, 40 to 60 and 80 to 100, so 60 cycles are settled. One core run at 5.0 V takes
 52 s of CPU at tt. The bench with its three points took 137 s of CPU at
 ss_cold.
+
+## Later changes
+
+This note records the first cut. The stage has since grown pump caps of two
+24.3 um units a side (2.39 pF), lost its wire-load estimates when the core was
+drawn, gained reservoirs on V1 to V3 (`pump_ss_cold_rise.md`) and a delayed
+cap-up edge in its plate drivers (`pump_junctions.md`). The stage bench now
+gives istage_ua = 45.3 at ss_cold (`signoff sim signoff/gwabs.toml stage
+--corner ss_cold`, before the driver change).
