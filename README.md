@@ -67,34 +67,36 @@ junction areas and estimated wire loads.
 
 ## 3. Results
 
-The figures below come from the last CI run of `.ci/run` on 2026-12-23, in a fresh clone with an
-empty HOME. The pump core was extracted from its layout in that run and every other block was
+The figures below come from the last CI run of `.ci/run` on 2026-12-23 (commit 0e1035e), in a
+fresh clone with an empty HOME. The pump core was extracted from its layout in that run and every other block was
 simulated as its schematic (signoff labels such runs "schematic", because not every block is
 drawn). Each figure is the worst over the corners and supplies that the row names, with the
 point where it occurred.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| vout_typical | 4.85 to 5.15 V | 5.009 V | tt, 1.5 V | met |
-| vout_mean | 4.85 to 5.15 V | 4.976 to 5.025 V | ss_cold, 1.35 V and tt, 1.65 V | met |
-| rise_time | at most 2.5 us | 2.157 us | ss_cold, 1.35 V | met |
+| vout_typical | 4.85 to 5.15 V | 5.007 V | tt, 1.5 V | met |
+| vout_mean | 4.85 to 5.15 V | 4.979 to 5.024 V | ss_cold, 1.35 V and tt, 1.65 V | met |
+| rise_time | at most 2.5 us | 2.144 us | ss_cold, 1.35 V | met |
 | trip_mismatch | within 100 mV | -34.0 mV | ss_cold, 30 samples | met |
 | ripple | at most 250 mV | 149 mV | ff_cold, 1.65 V | met |
 | device_stress | at most 5.5 V | 5.10 V | ff_cold, 1.65 V | met |
 | exit | at most 0.2 V | 0.012 V | ss_cold, 1.35 V | met |
-| supply_current | at most 180 uA | 107 uA | tt, 1.5 V | met |
+| supply_current | at most 180 uA | 106 uA | tt, 1.5 V | met |
 | startup | at most 0.2 V | 0.013 V | ss_cold | met |
 | startup_gate | at most 0.1 V | 0.20 mV | ff_cold | met |
 | comparator_noise (estimate from .noise) | at most 1 mV | 0.55 mV | ss_hot | met |
-| pump_current_clk | at least 25 uA | 36.87 uA | ss_cold | met |
-| low_supply (stretch) | at least 4.9 V | 4.978 V | tt, 1.2 V | met |
-| model_agreement | within 10 % | -7.19 % | ss_hot | met |
+| pump_current_clk | at least 25 uA | 37.03 uA | ss_cold | met |
+| low_supply (stretch) | at least 4.9 V | 4.981 V | tt, 1.2 V | met |
+| model_agreement | within 10 % | -7.29 % | ss_hot | met |
+| bjt_loss (project's own, extracted core with the kit's bipolars) | at most 5 % | 24.5 % | ff_cold, VOUT 2.0 V | missed, in `signoff/pending` |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL and gate netlist, Icarus | met |
 | flow_setup, flow_hold, flow_route | at least 0 ns, at least 0 ns, 0 | 0.558 ns, 0.286 ns, 0 | slow, fast | met |
 
 The same run ended SIGNOFF PASS on `signoff/pump_core.toml`: DRC and LVS clean, 36,098 um2, and
-core_current at least 38.44 uA (ss_cold, extracted core, limit 20 uA), and `signoff/gwabs.toml`
-also ended SIGNOFF PASS, with every row met and every planted fault caught. The project's own block
+core_current at least 38.60 uA (ss_cold, extracted core, limit 20 uA). `signoff/gwabs.toml` ended
+SIGNOFF OPEN, with every locked row met, both planted faults caught, and only the project's own
+row bjt_loss missed, which stands in `signoff/pending` (`doc/notes/pump_junctions.md`). The project's own block
 rows (clock generator timing, gate decisions, skip entry, discharge hold) were met at every
 corner they name. The crossings of the ranges are in `doc/notes/crossings.md`, and every open
 item is in `signoff/pending`. The datasheet, `doc/datasheet.md`, gives every figure with its
@@ -125,7 +127,7 @@ OpenROAD with the flow scripts in `$FLOW_HOME`, and Python 3. The Python package
 gdstk) are pinned in `requirements.txt`, and `make`, `make sim` and `make test` install them. `make plots` installs the
 pinned matplotlib of `doc/requirements.txt`. The kit is found through `$PDK_ROOT`.
 
-The last whole CI run took 27.7 minutes on eight CPUs and 160 CPU-minutes in all. The ten supply
+The last whole CI run took 30.6 minutes on eight CPUs and 179 CPU-minutes in all. The ten supply
 runs are most of it (`doc/notes/supply_run_time.md`).
 
 ## 5. Repository

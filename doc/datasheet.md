@@ -73,7 +73,7 @@ ff_cold the opposite. Supply rows also run each corner at 1.35 and 1.65 V.
 
 ## 4. Electrical characteristics
 
-The figures below come from the clean-clone CI run of `.ci/run` of 2026-12-23 on eight CPUs.
+The figures below come from the clean-clone CI run of `.ci/run` of 2026-12-23 on eight CPUs (commit 0e1035e).
 Each is the worst over the corners and supplies that its row names, with the point where it
 occurs. The 10 uA sink and 20 pF load apply throughout, and no figure is trimmed. The supply,
 power-up and model rows simulate the extracted core with the other blocks as schematics, the
@@ -82,22 +82,22 @@ and the gate netlist in Icarus.
 
 | Parameter | Row | Condition | Least | Greatest | Limit | Where (worst) |
 |---|---|---|---|---|---|---|
-| Mean VOUT, typical | vout_typical | tt, 1.5 V, 2.5 to 3.5 us after enable | 5.009 V | | 4.85 to 5.15 V | tt |
-| Mean VOUT | vout_mean | every corner, 1.35 and 1.65 V | 4.976 V | 5.025 V | 4.85 to 5.15 V | ss_cold 1.35 V, tt 1.65 V |
-| Rise time, enable to 4.9 V | rise_time | every corner, 1.35 and 1.65 V | 0.865 us | 2.157 us | at most 2.5 us | ss_cold 1.35 V |
-| Ripple, peak to peak | ripple | every corner, 1.65 V | 115 mV | 149 mV | at most 250 mV | ff_cold |
-| Largest 5 V device voltage | device_stress | rise, regulation and exit | 5.01 V | 5.10 V | at most 5.5 V | ff_cold 1.65 V |
+| Mean VOUT, typical | vout_typical | tt, 1.5 V, 2.5 to 3.5 us after enable | 5.007 V | | 4.85 to 5.15 V | tt |
+| Mean VOUT | vout_mean | every corner, 1.35 and 1.65 V | 4.979 V | 5.024 V | 4.85 to 5.15 V | ss_cold 1.35 V, tt 1.65 V |
+| Rise time, enable to 4.9 V | rise_time | every corner, 1.35 and 1.65 V | 0.865 us | 2.144 us | at most 2.5 us | ss_cold 1.35 V |
+| Ripple, peak to peak | ripple | every corner, 1.65 V | 116 mV | 149 mV | at most 250 mV | ff_cold |
+| Largest 5 V device voltage | device_stress | rise, regulation and exit | 5.02 V | 5.10 V | at most 5.5 V | ff_cold 1.65 V |
 | VOUT - VDD, 2 us after disable | exit | every corner, 1.35 and 1.65 V | 0.005 V | 0.012 V | at most 0.2 V | ss_cold 1.35 V |
-| VDD current in regulation | supply_current | tt, 1.5 V | 107 uA | | at most 180 uA | tt |
+| VDD current in regulation | supply_current | tt, 1.5 V | 106 uA | | at most 180 uA | tt |
 | VOUT - VDD after power-up, EN low | startup | every corner | 0.005 V | 0.013 V | at most 0.2 V | ss_cold |
 | Discharge gate after VDD settles | startup_gate | every corner, power-up | 0.06 mV | 0.20 mV | at most 0.1 V | ff_cold |
 | Trip shift over 30 mismatch samples | trip_mismatch | ss_cold, divider and comparator | -34.0 mV | 29.9 mV | within 100 mV | ss_cold |
 | Comparator noise sigma at its input (estimate from .noise) | comparator_noise | every corner | 0.42 mV | 0.55 mV | at most 1 mV | ss_hot |
-| Model against the extracted core at 5.0 V | model_agreement | every corner | -7.19 % | +1.33 % | within 10 % | ss_hot |
-| Core current into 5.0 V, clock generator driving | pump_current_clk | ss_cold | 36.87 uA | | at least 25 uA | ss_cold |
-| VOUT peak from 1.2 V (stretch) | low_supply | tt, 1.2 V | 4.978 V | | at least 4.9 V | tt |
-| Forward bias of an n+ pump-node junction into its p-well (record) | none | supply runs, nplus_fwd_v | NPLUS_LO | NPLUS_HI | none | NPLUS_AT |
-| Forward bias of a p+ pump-node junction into its n-well (record) | none | supply runs, pplus_fwd_v | PPLUS_LO | PPLUS_HI | none | PPLUS_AT |
+| Model against the extracted core at 5.0 V | model_agreement | every corner | -7.29 % | +1.48 % | within 10 % | ss_hot |
+| Core current into 5.0 V, clock generator driving | pump_current_clk | ss_cold | 37.03 uA | | at least 25 uA | ss_cold |
+| VOUT peak from 1.2 V (stretch) | low_supply | tt, 1.2 V | 4.981 V | | at least 4.9 V | tt |
+| Forward bias of an n+ pump-node junction into its p-well (record) | none | supply runs, nplus_fwd_v | 0.87 V | 1.23 V | none | ff_cold 1.65 V, rise |
+| Forward bias of a p+ pump-node junction into its n-well (record) | none | supply runs, pplus_fwd_v | 0.99 V | 1.18 V | none | ff_cold 1.65 V, rise |
 
 The project's own block rows were met at every corner they name: no runt phase (clk_runts),
 non-overlap 1.08 to 1.64 ns (clk_nonoverlap, clk_nonoverlap_max), shortest precharge pulse
@@ -111,7 +111,7 @@ table from the same CI run, on the extracted core alone.
 
 | Parameter | Row | Least | Greatest | Limit |
 |---|---|---|---|---|
-| Core current into a held 5.0 V, ideal phases | core_current | 38.44 uA (ss_cold) | 121.86 uA (ff_cold) | at least 20 uA |
+| Core current into a held 5.0 V, ideal phases | core_current | 38.60 uA (ss_cold) | 121.87 uA (ff_cold) | at least 20 uA |
 | Area | | 36,098 um2 | | |
 | Top-plate parasitic of a pump cap | | 1.0 % | | budget 8 % |
 | Bottom-plate parasitic of a pump cap | | 1.6 % | | budget 3 % |

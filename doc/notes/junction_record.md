@@ -80,3 +80,30 @@ Every well is forward-biased far beyond the aim of about 0.5 V in the design
 review (T5), during the rise at both points and in regulation at ff_cold. Either the stage
 must keep its pump nodes above VIN - 0.5 V, or the datasheet must state the
 risk of the vertical NPN.
+
+## 3. Both kinds, per phase
+
+The supply figures now cover the n+ junctions of the 5 V NMOS into their
+p-wells (nplus_fwd_*) and the p+ junctions of the 5 V PMOS into their n-wells
+(pplus_fwd_*), for the rise, the regulation window from the 4.9 V crossing to
+disable, and the exit. The table below gives them from the clean-clone CI run
+of commit 0e1035e (extracted core with the delayed cap-up edge, other blocks
+schematic), in V.
+
+| Point | n+ rise | n+ regulation | n+ exit | p+ rise | p+ regulation | p+ exit |
+|---|---|---|---|---|---|---|
+| tt, 1.5 V        | 1.057 | 0.740 | 0.693 | 1.102 | 0.639 | 1.038 |
+| ss_cold, 1.35 V  | 0.987 | 0.513 | 0.749 | 1.119 | 0.425 | 1.090 |
+| ss_cold, 1.65 V  | 1.162 | 0.841 | 0.755 | 1.166 | 0.850 | 1.098 |
+| ss_hot, 1.35 V   | 0.866 | 0.552 | 0.608 | 0.987 | 0.381 | 0.935 |
+| ss_hot, 1.65 V   | 1.024 | 0.794 | 0.617 | 1.030 | 0.795 | 0.941 |
+| ff_cold, 1.35 V  | 1.070 | 0.597 | 0.729 | 1.140 | 0.465 | 1.103 |
+| ff_cold, 1.65 V  | 1.230 | 0.865 | 0.758 | 1.182 | 0.885 | 1.111 |
+| tt, 1.2 V        | 0.902 | 0.297 | 0.692 | 1.035 | 0.196 | 1.026 |
+
+The p+ side is as large as the n+ side. It peaks in the rise about 0.1 us
+after enable, and on exit, where each pump node bleeds down through its p+
+junction as VOUT falls. The regulation figure grows with VDD, because the lift
+of the rising cap grows while the stage's own lift stays near 0.9 V. Every
+point stands above the aim of 0.4 V (item pplus_junction in
+`signoff/pending`).

@@ -46,6 +46,7 @@ runs at 0.1 ns, about 1,700 devices each.
 | 2026-12-23, all eight CPUs | 8 | 40.1 | 216.8 | 915 to 1,027 |
 | 2026-12-23, CPUs 0 and 1 (`taskset -c 0,1`) | 2 | 82.4 or more (run cut off, see below) | at most 165 (two CPUs times the wall time) | 724 on average (nine runs read) |
 | 2026-12-23, all eight CPUs, with the model, noise, logic and flow benches and four planted faults | 8 | 27.7 | 159.8 | 712 on average (ten runs) |
+| 2026-12-23, all eight CPUs, with the bipolar row at two corners (commit 0e1035e) | 8 | 30.6 | 178.7 | 735 to 836, 769 on average (ten runs) |
 
 The eight-CPU run ran eight ngspice processes at once, and each supply run
 took about a third longer than with two at once, so its CPU time counts the
@@ -74,3 +75,24 @@ machine finish inside 120 minutes. It was not repeated on two CPUs. The ten
 supply runs took 7,123 s of ngspice analysis, against 9,801 s in the first
 eight-CPU run with the same circuit and step. The cause of that difference
 was not looked into.
+
+## 3. The junction round
+
+One extracted typical supply run (`signoff sim signoff/gwabs.toml supply
+--corner tt --at vdd=1.5 -j 1`) took about 13 minutes on one thread while
+other runs shared the machine, and 757 s of ngspice analysis in the CI run
+below. The ten supply runs are fixed by the locked rows (four corners at 1.35
+and 1.65 V, tt at 1.5 V and the stretch row at 1.2 V), so on eight CPUs they
+still run in two waves. Their figures come from one deck and one post script,
+and no row of them needs only the rise except the stretch row, whose figure is
+the supply bench's own, so no shorter deck was split off.
+
+The bipolar row runs at its two binding corners only (ff_cold and tt, reason
+beside the row). Its bench takes about 40 s of CPU a run and four runs a
+corner. The clean-clone CI run of commit 0e1035e, timed with `/usr/bin/time`
+with an empty HOME on eight CPUs, took 30.6 minutes of wall time and 10,724 s
+of user and system time (178.7 CPU-minutes). It ended SIGNOFF PASS on
+`signoff/pump_core.toml` and SIGNOFF OPEN on `signoff/gwabs.toml`, with only
+bjt_loss open. Its spec check took 1,608 s of wall time. The wall time
+is 0.6 minutes over the 30-minute aim, and the CPU time is inside the
+180 CPU-minutes. It was not run on two CPUs.
