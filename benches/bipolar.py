@@ -71,8 +71,8 @@ def deck_body(path):
 def core_deck(header, netlist_path, vhold, vdd, fclk):
     # The model bench's deck: the core driven by the clock generator, whose
     # cap-phase gap (1.0 to 1.5 ns over the corners) sets how long a risen
-    # node stands over its well. Ideal phases with a fixed 1.0 ns gap gave a
-    # third of the loss at ss_cold.
+    # node stands over its well. Ideal phases with a fixed 1.0 ns gap gave
+    # 6.1 % at ss_cold against 15.8 % here.
     return load_model_bench().deck(header, netlist_path, vdd, fclk, vhold)
 
 
