@@ -40,7 +40,7 @@ build/rtl/sequencer.spice: build/rtl/sequencer.v tools/sequencer_spice.py
 # ----------------------------------------------------------------------------
 layout: build/gds/pump_core.gds
 
-build/gds/pump_core.gds: layout/pump_core.py $(DEPS)
+build/gds/pump_core.gds: layout/pump_core.py layout/shapes.py $(DEPS)
 	$(PYTHON) layout/pump_core.py
 
 # Picture for the docs, not part of CI
