@@ -36,12 +36,14 @@ build/rtl/sequencer.spice: build/rtl/sequencer.v tools/sequencer_spice.py
 	mv $@.tmp $@
 
 # ----------------------------------------------------------------------------
-# Pump core layout
+# Layouts
 # ----------------------------------------------------------------------------
-layout: build/gds/pump_core.gds
+DRAWN := pump_core
 
-build/gds/pump_core.gds: layout/pump_core.py layout/shapes.py $(DEPS)
-	$(PYTHON) layout/pump_core.py
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/shapes.py $(DEPS)
+	$(PYTHON) layout/$*.py
 
 # Picture for the docs, not part of CI
 doc/pump_core_layout.png: build/gds/pump_core.gds layout/plot.py
