@@ -31,6 +31,8 @@ VOUT_TARGET       = 4.9
 MEAN_START        = 2.5e-6
 MEAN_STOP         = 3.5e-6
 EXIT_DELAY        = 2.0e-6
+DISABLED_START    = 1.0e-6     # last microsecond of the exit window
+DISABLED_STOP     = 2.0e-6
 
 # junction record: model and sign of V(b) - V(terminal) that forward-biases
 JUNCTIONS = {
@@ -549,7 +551,21 @@ def exit_error(vectors, disable):
                - value_at(time, vector(vectors, "v(vdd)"), when))
 
 
-def supply_figures(vectors, devices, enable, disable, notes=None):
+def disabled_current(vectors, disable, sink):
+    """Return the VDD current over the last microsecond of the exit window less the sink, A.
+
+    By then the discharge switch holds VOUT at VDD, so the sink's current comes
+    from VDD and the rest is the IP's own.
+    """
+    if sink is None:
+        raise MeasureError("sink current not given (--sink or SIGNOFF_ILOAD)")
+    enable_edge(vectors, disable, "fall")
+    time = vector(vectors, "time")
+    return time_mean(time, supply_current(vectors), disable + DISABLED_START,
+                     disable + DISABLED_STOP) - sink
+
+
+def supply_figures(vectors, devices, enable, disable, notes=None, sink=None):
     """Return [(figure, value or MeasureError)] of the supply bench.
 
     Lines that explain a figure, such as the junction record, are appended to
@@ -579,6 +595,7 @@ def supply_figures(vectors, devices, enable, disable, notes=None):
         ("exit_dv_v",   lambda: exit_error(vectors, disable)),
         ("iavg_ua",     lambda: regulation(time_mean, lambda: supply_current(vectors), 1e6)),
         ("vout_peak_v", lambda: maximum(vout())),
+        ("idisabled_ua", lambda: 1e6 * disabled_current(vectors, disable, sink)),
     ]
     steps += [(junction_figure(kind, phase), lambda kind=kind, phase=phase: junction(kind, phase))
               for kind in JUNCTIONS for phase in JUNCTION_FIGURES]
@@ -628,7 +645,7 @@ def run_supply(arguments):
     status = 0
     notes = []
     for name, value in supply_figures(vectors, devices, arguments.enable, arguments.disable,
-                                      notes):
+                                      notes, arguments.sink):
         if name in netlist_figures and netlist_error:
             value = netlist_error
         if isinstance(value, NotReached):
@@ -675,6 +692,9 @@ def main(argv=None):
                         help="nominal EN rising edge (default 0.2u)")
     supply.add_argument("--disable", type=spice_number, default=3.8e-6,
                         help="nominal EN falling edge (default 3.8u)")
+    supply.add_argument("--sink", type=spice_number, default=os.environ.get("SIGNOFF_ILOAD"),
+                        help="load sink current, subtracted from the disabled VDD current "
+                             "(default $SIGNOFF_ILOAD)")
     supply.add_argument("--raw", help="raw file (default $SIGNOFF_DIR/supply.raw)")
     supply.add_argument("--deck", help="simulated deck (default $SIGNOFF_DIR/run.sp)")
     supply.add_argument("--root", default=".", help="project root for .include")

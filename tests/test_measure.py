@@ -139,8 +139,8 @@ def test_spice_number(text, value):
 # Supply figures
 # ============================================================================
 
-def figures(vectors, devices=()):
-    results = dict(measure.supply_figures(vectors, list(devices), ENABLE, DISABLE))
+def figures(vectors, devices=(), sink=10e-6):
+    results = dict(measure.supply_figures(vectors, list(devices), ENABLE, DISABLE, sink=sink))
     return results
 
 
@@ -199,6 +199,29 @@ def test_exit_error_outside_run_fails():
     assert isinstance(figures(vectors)["exit_dv_v"], MeasureError)
 
 
+def disabled_vectors():
+    """Return vectors drawing 50 uA in the first exit microsecond and 30 uA in the last."""
+    vectors = supply_vectors()
+    time = vectors["time"]
+    vectors["i(vsupply)"] = np.where(time < DISABLE + 1e-6, -50e-6, -30e-6)
+    return vectors
+
+
+def test_disabled_current_last_microsecond_less_sink():
+    assert figures(disabled_vectors())["idisabled_ua"] == pytest.approx(20.0, abs=0.05)
+    assert figures(disabled_vectors(), sink=4e-6)["idisabled_ua"] == \
+        pytest.approx(26.0, abs=0.05)
+
+
+def test_disabled_current_fails_without_sink_or_end_of_run():
+    assert isinstance(figures(disabled_vectors(), sink=None)["idisabled_ua"], MeasureError)
+    vectors = supply_vectors(supply_time()[supply_time() <= 5.5e-6])
+    assert isinstance(figures(vectors)["idisabled_ua"], MeasureError)
+    vectors = disabled_vectors()
+    vectors["v(en)"] = np.where(vectors["time"] > ENABLE + 1e-9, VDD, vectors["v(en)"])
+    assert isinstance(figures(vectors)["idisabled_ua"], MeasureError)
+
+
 def test_no_crossing_and_no_enable_fail():
     vectors = supply_vectors()
     vectors["v(vout)"] = np.minimum(vectors["v(vout)"], 4.5)
@@ -207,7 +230,8 @@ def test_no_crossing_and_no_enable_fail():
     vectors = supply_vectors()
     vectors["v(en)"] = np.zeros_like(vectors["time"])
     result = figures(vectors)
-    for name in ("t_rise_us", "vout_mean_v", "ripple_mv", "iavg_ua", "exit_dv_v"):
+    for name in ("t_rise_us", "vout_mean_v", "ripple_mv", "iavg_ua", "exit_dv_v",
+                 "idisabled_ua"):
         assert isinstance(result[name], MeasureError), name
     assert result["vout_peak_v"] == pytest.approx(5.0)
 
@@ -585,6 +609,7 @@ def bench_folder(tmp_path, vectors, saved=True):
 
 def run_main(monkeypatch, capsys, folder, *arguments):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_ILOAD", "1e-05")
     status = measure.main(["supply", *arguments])
     output = capsys.readouterr()
     lines = dict(line.split(" = ") for line in output.out.splitlines())
@@ -597,7 +622,7 @@ def test_cli_prints_every_figure(tmp_path, monkeypatch, capsys):
                                       "--disable", "3.8u")
     assert status == 0
     assert list(printed) == ["t_rise_us", "vout_mean_v", "ripple_mv", "stress_v",
-                             "exit_dv_v", "iavg_ua", "vout_peak_v",
+                             "exit_dv_v", "iavg_ua", "vout_peak_v", "idisabled_ua",
                              "nplus_fwd_v", "nplus_fwd_rise_v", "nplus_fwd_regulation_v",
                              "nplus_fwd_exit_v",
                              "pplus_fwd_v", "pplus_fwd_rise_v", "pplus_fwd_regulation_v",
@@ -605,6 +630,7 @@ def test_cli_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert printed["t_rise_us"] == pytest.approx(1.6995, abs=1e-5)
     assert printed["stress_v"] == pytest.approx(5.2)
     assert printed["iavg_ua"] == pytest.approx(20.0)
+    assert printed["idisabled_ua"] == pytest.approx(10.0)
 
     # xtop.xstage2.xm3 has its p-well on xtop.na (5.2 V) and its drain on VOUT,
     # which starts at 1.5 V. xtop.xstage1.xm2 has its drain on xtop.na and its
@@ -661,6 +687,20 @@ def test_cli_unsaved_gate_fails(tmp_path, monkeypatch, capsys):
     assert "stress_v" not in printed and "nplus_fwd_v" not in printed
     assert "pplus_fwd_exit_v" not in printed
     assert "xtop.xstage1.xm1: drain node xtop.na has no saved vector v(xtop.na)" in error
+
+
+def test_cli_disabled_current_needs_the_sink(tmp_path, monkeypatch, capsys):
+    folder = bench_folder(tmp_path, supply_vectors())
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.delenv("SIGNOFF_ILOAD", raising=False)
+    assert measure.main(["supply"]) == 1
+    output = capsys.readouterr()
+    assert "idisabled_ua" not in output.out and "sink current not given" in output.err
+
+    monkeypatch.setenv("SIGNOFF_ILOAD", "ten")
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["supply"])
+    assert stop.value.code != 0
 
 
 def test_cli_missing_raw_fails(tmp_path, monkeypatch, capsys):
