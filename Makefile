@@ -49,19 +49,24 @@ build/gds/%.gds: layout/%.py layout/shapes.py $(DEPS)
 doc/pump_core_layout.png: build/gds/pump_core.gds layout/plot.py
 	klayout -zz -rd input=$< -rd output=$@ -r layout/plot.py
 
-# The netlist that signoff extracts from the drawn core and simulates in its
-# place. Its node names are the ones the supply bench must save.
-build/extracted/pump_core.spice: build/gds/pump_core.gds ip/pump_core.spice ip/pump_stage.spice signoff/pump_core.toml
-	$(SIGNOFF) extract signoff/pump_core.toml pump_core
+# The netlists that signoff extracts from the drawn blocks and simulates in
+# their place. Their node names are the ones the supply bench must save.
+build/extracted/%.spice: build/gds/%.gds ip/%.spice signoff/%.toml
+	$(SIGNOFF) extract signoff/$*.toml $*
+
+build/extracted/pump_core.spice: ip/pump_stage.spice
 
 # ----------------------------------------------------------------------------
 # Save list of every 5 V device terminal, for the stress figure
 # ----------------------------------------------------------------------------
-build/benches/hv_saves.spice: $(wildcard ip/*.spice) benches/supply.sp build/rtl/sequencer.spice gwabs/measure.py build/extracted/pump_core.spice
+# drawn blocks that hold 5 V devices
+HV_DRAWN := pump_core
+
+build/benches/hv_saves.spice: $(wildcard ip/*.spice) benches/supply.sp build/rtl/sequencer.spice gwabs/measure.py $(HV_DRAWN:%=build/extracted/%.spice)
 	mkdir -p build/benches
 	grep -v hv_saves benches/supply.sp > build/benches/supply_top.sp
 	$(PYTHON) -m gwabs.measure saves build/benches/supply_top.sp \
-	    --drawn build/extracted/pump_core.spice > $@.tmp
+	    $(HV_DRAWN:%=--drawn build/extracted/%.spice) > $@.tmp
 	mv $@.tmp $@
 
 # ----------------------------------------------------------------------------
@@ -103,12 +108,16 @@ plots: doc/pump_core_layout.png
 	$(PYTHON) tools/plots.py --runs $(RUNS) --model-runs $(MODEL_RUNS) \
 	    --records doc/records/load_regulation.csv --out doc
 
-# Model records over load, supply and mismatch, outside CI (tables in
-# doc/records/, written even when a record row misses)
+# Model records over load, supply and mismatch, and the whole supply under
+# mismatch, outside CI (tables in doc/records/, written even when a record
+# row misses)
 records: all
 	$(SIGNOFF) run signoff/records/gwabs_records.toml; status=$$?; \
 	$(PYTHON) -m gwabs.records --runs build/signoff/gwabs_records --out doc/records \
-	    --source "make records, $$(date -u +%F)"; \
+	    --source "make records, $$(date -u +%F)" || status=1; \
+	$(SIGNOFF) run signoff/records/gwabs_supply_mismatch.toml || status=1; \
+	$(PYTHON) -m gwabs.records --supply build/signoff/gwabs_supply_mismatch --out doc/records \
+	    --source "make records, $$(date -u +%F)" || status=1; \
 	exit $$status
 
 # Block benches at the crossings of the ranges, outside CI (results in

@@ -124,3 +124,36 @@ def test_sample_without_nominal_fails(tmp_path):
         records.yield_grid(records.bench_runs(tmp_path, "model", default),
                            records.bench_runs(tmp_path, "trip", default),
                            records.bench_runs(tmp_path, "supply", default, log="post.log"), {})
+
+
+# whole supply under mismatch
+def test_supply_mismatch_table(tmp_path):
+    write_run(tmp_path, "supply", "ss_cold_vdd_1.35_sample_2",
+              "t_rise_us = 2.31\nvout_mean_v = 4.97\nripple_mv = 48.0\n")
+    write_run(tmp_path, "supply", "ss_cold_vdd_1.35_sample_1", "vout_mean_v = 4.70\n")
+    write_run(tmp_path, "supply", "ss_cold_vdd_1.35",
+              "t_rise_us = 2.14\nvout_mean_v = 4.98\nripple_mv = 45.0\n")
+    table = records.supply_mismatch(records.bench_runs(tmp_path, "supply", {"ss_cold": 1.35},
+                                                       log="post.log"))
+    runs = table["ss_cold", 1.35]
+    assert [sample for sample, _ in runs] == [None, 1, 2]
+    assert runs[0][1] == {"t_rise_us": 2.14, "vout_mean_v": 4.98, "ripple_mv": 45.0}
+    assert runs[1][1]["t_rise_us"] is None
+
+    records.write_supply_mismatch(table, tmp_path, "test")
+    text = (tmp_path / "supply_mismatch.md").read_text()
+    assert "| ss_cold | 1.35 | none | 2.140 | 4.9800 | 45.0 |" in text
+    assert "| ss_cold | 1.35 | 1 | not reached | 4.7000 | not reached |" in text
+    assert "| ss_cold | 1.35 | 2 | 2.310 | 4.9700 | 48.0 |" in text
+
+
+def test_supply_mismatch_needs_samples_and_figures(tmp_path):
+    write_run(tmp_path, "supply", "ss_cold_vdd_1.35", "t_rise_us = 2.14\n")
+    runs = records.bench_runs(tmp_path, "supply", {"ss_cold": 1.35}, log="post.log")
+    with pytest.raises(records.RecordError):
+        records.supply_mismatch(runs)
+
+    write_run(tmp_path, "supply", "ss_cold_vdd_1.35_sample_1", "measure: crashed\n")
+    runs = records.bench_runs(tmp_path, "supply", {"ss_cold": 1.35}, log="post.log")
+    with pytest.raises(records.RecordError):
+        records.supply_mismatch(runs)
