@@ -6,6 +6,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DEPS    := build/deps.stamp
+comma   := ,
+space   := $(subst ,, )
 
 # Yosys's abc hangs on a long TMPDIR
 export TMPDIR := /tmp
@@ -45,9 +47,15 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/shapes.py $(DEPS)
 	$(PYTHON) layout/$*.py
 
-# Picture for the docs, not part of CI
+# Pictures for the docs, not part of CI
+BLOCKS := divider comparator level_shifter discharge
+
 doc/pump_core_layout.png: build/gds/pump_core.gds layout/plot.py
 	klayout -zz -rd input=$< -rd output=$@ -r layout/plot.py
+
+doc/blocks_layout.png: $(BLOCKS:%=build/gds/%.gds) layout/plot.py
+	klayout -zz -rd input=$(subst $(space),$(comma),$(BLOCKS:%=build/gds/%.gds)) \
+	    -rd output=$@ -r layout/plot.py
 
 # The netlists that signoff extracts from the drawn blocks and simulates in
 # their place. Their node names are the ones the supply bench must save.
@@ -103,7 +111,7 @@ test: deps
 # supply, trip and model runs (the model bench at ss_cold and ff_cold).
 RUNS       ?= build/signoff/gwabs
 MODEL_RUNS ?= $(RUNS)
-plots: doc/pump_core_layout.png
+plots: doc/pump_core_layout.png doc/blocks_layout.png
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r doc/requirements.txt
 	$(PYTHON) tools/plots.py --runs $(RUNS) --model-runs $(MODEL_RUNS) \
 	    --records doc/records/load_regulation.csv --out doc

@@ -1,18 +1,43 @@
 # ----------------------------------------------------------------------------
-# plot.py - generates the pump core layout PNG
+# plot.py - generates the layout pictures of the drawn blocks
 # ----------------------------------------------------------------------------
-# Run by KLayout: klayout -zz -rd input=GDS -rd output=PNG -r layout/plot.py
+# Run by KLayout: klayout -zz -rd input=GDS[,GDS...] -rd output=PNG -r layout/plot.py
+# Several inputs are placed side by side, bottom-aligned, in the order given.
 import os
+import tempfile
 
 import pya
 
-WIDTH  = 1600
 HEIGHT = 520
+WIDTH  = 1600
+GAP    = 10.0     # um between blocks
 SHOWN  = ["64/18", "64/20", "65/20", "65/44", "66/20", "68/20", "69/20", "70/20",
           "71/20", "89/44", "75/20"]
 
+paths = input.split(",")
+if len(paths) == 1:
+    target = paths[0]
+else:
+    # one top cell holding each block beside the last
+    merged = pya.Layout()
+    merged.dbu = 0.001
+    top = merged.create_cell("blocks")
+    x = 0.0
+    for path in paths:
+        source = pya.Layout()
+        source.read(path)
+        block = source.top_cell()
+        box = block.dbbox()
+        cell = merged.create_cell(block.name)
+        cell.copy_tree(block)
+        shift = pya.DTrans(x - box.left, -box.bottom)
+        top.insert(pya.DCellInstArray(cell.cell_index(), shift))
+        x += box.width() + GAP
+    target = os.path.join(tempfile.mkdtemp(), "blocks.gds")
+    merged.write(target)
+
 view = pya.LayoutView()
-view.load_layout(input)
+view.load_layout(target)
 properties = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout",
                           "tech", "sky130A.lyp")
 view.load_layer_props(properties)
@@ -27,3 +52,5 @@ view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.save_image(output, WIDTH, HEIGHT)
+if len(paths) > 1:
+    os.remove(target)
