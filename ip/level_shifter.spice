@@ -29,8 +29,4 @@ XMPO OUT OUTB VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
 + ad=0.252 as=0.252 pd=2.04 ps=2.04
 XMPX OUTB OUT VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
 + ad=0.252 as=0.252 pd=2.04 ps=2.04
-
-* wire loads
-CWOUT  OUT  VSS 5f                                         $ wire load, estimate: 25 um of metal1 to the discharge gate
-CWOUTB OUTB VSS 2f                                         $ wire load, estimate: 10 um of metal1
 .ends level_shifter
