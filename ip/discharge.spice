@@ -8,5 +8,4 @@
 .subckt discharge VOUT G VDD
 XMP VDD G VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=3
 + ad=6 as=12 pd=21.2 ps=42.4                               $ W/L 60 for the hold at ss_cold
-CWG G VDD 3f                                               $ wire load, estimate: 15 um of metal1
 .ends discharge
