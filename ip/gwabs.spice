@@ -36,4 +36,5 @@ CWRUN  RUN   VSS 5f                          $ wire load, estimate: 25 um of met
 CWBEL  BELOW VSS 5f                          $ wire load, estimate: 25 um of metal1
 CWABV  ABOVE VSS 5f                          $ wire load, estimate: 25 um of metal1
 CWDIS  DIS   VSS 5f                          $ wire load, estimate: 25 um of metal1
+CWG    G     VSS 5f                          $ wire load, estimate: 25 um of metal1 to the discharge gate
 .ends gwabs
