@@ -41,21 +41,18 @@ XRB4   NB3   VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=108
 * Speed-up caps
 * ----------------------------------------------------------------------------
 * Four 16x16 um units (0.51 pF each) across the bottom and one across the
-* top. The top unit is 7.5 % longer to cover the comparator input, the string
-* and the wire on TAP (about 150 fF), found by a VOUT ramp through the trip
-* point with the comparator clocked: the tap then stays within 25 mV (at VOUT)
-* of VOUT/5, against 90 mV with five equal units. The top
-* unit has its bottom plate (c1) on VOUT and the bottom units have theirs on
-* VSS, to keep the plate parasitic off TAP.
-XCT1  TAP   VOUT  sky130_fd_pr__cap_mim_m3_1 w=16 l=17.2
+* top. The top unit is 5.9 % longer to cover the comparator input and the
+* string's own capacitance on TAP (about 120 fF). Its length was tuned on the
+* extracted layout with benches/divider.sp, a 3.8 V/us VOUT ramp with the
+* comparator clocked on TAP. The plates' fringe beside each MIM unit grows
+* with the unit, so it adds to both sides alike. The former 17.2 um (7.5 %)
+* left the tap 50 to 55 mV (at VOUT) ahead of VOUT/5 on the extracted layout.
+* The top unit has its bottom plate (c1) on VOUT and the bottom units have
+* theirs on VSS, to keep the plate parasitic off TAP.
+XCT1  TAP   VOUT  sky130_fd_pr__cap_mim_m3_1 w=16 l=16.94
 XCB1  TAP   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCB2  TAP   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCB3  TAP   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCB4  TAP   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-Cw_tap   TAP   VSS  8f   $ wire load, estimate: 80 um of metal2 to the comparator
-Cw_vout  VOUT  VSS  10f  $ wire load, estimate: 100 um of metal3 from the pump output
 .ends divider
