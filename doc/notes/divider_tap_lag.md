@@ -25,3 +25,6 @@ The same ramp with the comparator clocked on TAP (plain ngspice, tt) keeps
 5 TAP - VOUT within 25 mV. The ratio sigma rises from 0.05 % to about 0.15 %,
 still inside its budget. The `trip` bench at ss_cold over 30 mismatch samples
 gave shifts from -34 to +30 mV.
+
+The top unit was later cut to 16.94 um on the extracted layout, where the
+17.2 um unit left the tap 50 to 55 mV ahead of VOUT/5 (`divider_layout.md`).
