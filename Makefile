@@ -55,7 +55,7 @@ doc/pump_core_layout.png: build/gds/pump_core.gds layout/plot.py
 
 doc/blocks_layout.png: $(BLOCKS:%=build/gds/%.gds) layout/plot.py
 	klayout -zz -rd input=$(subst $(space),$(comma),$(BLOCKS:%=build/gds/%.gds)) \
-	    -rd output=$@ -r layout/plot.py
+	    -rd output=$@ -rd size=900x700 -r layout/plot.py
 
 # The netlists that signoff extracts from the drawn blocks and simulates in
 # their place. Their node names are the ones the supply bench must save.

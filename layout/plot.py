@@ -1,15 +1,15 @@
 # ----------------------------------------------------------------------------
 # plot.py - generates the layout pictures of the drawn blocks
 # ----------------------------------------------------------------------------
-# Run by KLayout: klayout -zz -rd input=GDS[,GDS...] -rd output=PNG -r layout/plot.py
-# Several inputs are placed side by side, bottom-aligned, in the order given.
+# Run by KLayout: klayout -zz -rd input=GDS[,GDS...] -rd output=PNG [-rd size=WxH]
+# -r layout/plot.py. Several inputs are placed side by side, bottom-aligned, in
+# the order given.
 import os
 import tempfile
 
 import pya
 
-HEIGHT = 520
-WIDTH  = 1600
+WIDTH, HEIGHT = (int(value) for value in globals().get("size", "1600x520").split("x"))
 GAP    = 10.0     # um between blocks
 SHOWN  = ["64/18", "64/20", "65/20", "65/44", "66/20", "68/20", "69/20", "70/20",
           "71/20", "89/44", "75/20"]
