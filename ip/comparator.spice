@@ -9,10 +9,11 @@
 * XP falls when INP > INN, XN falls when INP < INN. Both are precharged to VDD
 * while CLK is low.
 
-* tail
+* tail, drawn as two w=1.5 halves either side of the mirror axis
 XMT   TAIL CLK  VSS  VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ sets the integration current
 
-* input pair
+* input pair, each device drawn as two w=3 halves in a cross-quad with
+* shorted dummies at the row ends
 XM1   DP   INP  TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um^2, 1.9 mV Vth sigma for the pair
 XM2   DN   INN  TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um^2, 1.9 mV Vth sigma for the pair
 
@@ -49,12 +50,4 @@ XINS  XNB   VSS VSS VDD VDD XNS sky130_fd_sc_hd__inv_1
 XSA   XPS   QB    VSS VSS VDD VDD ABOVE sky130_fd_sc_hd__nand2_1
 XSB   XNS   ABOVE VSS VSS VDD VDD QB    sky130_fd_sc_hd__nand2_1
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-Cw_xp   XP   VSS 2f   $ wire load, estimate: 20 um of metal1
-Cw_xn   XN   VSS 2f   $ wire load, estimate: 20 um of metal1
-Cw_dp   DP   VSS 1f   $ wire load, estimate: 10 um of metal1
-Cw_dn   DN   VSS 1f   $ wire load, estimate: 10 um of metal1
-Cw_tail TAIL VSS 1f   $ wire load, estimate: 10 um of metal1
 .ends comparator
