@@ -40,7 +40,7 @@ build/rtl/sequencer.spice: build/rtl/sequencer.v tools/sequencer_spice.py
 # ----------------------------------------------------------------------------
 # Layouts
 # ----------------------------------------------------------------------------
-DRAWN := pump_core divider level_shifter discharge
+DRAWN := pump_core comparator divider level_shifter discharge
 
 layout: $(DRAWN:%=build/gds/%.gds)
 
@@ -68,7 +68,7 @@ build/extracted/pump_core.spice: ip/pump_stage.spice
 # Save list of every 5 V device terminal, for the stress figure
 # ----------------------------------------------------------------------------
 # drawn blocks that hold 5 V devices
-HV_DRAWN := pump_core divider level_shifter discharge
+HV_DRAWN := pump_core comparator divider level_shifter discharge
 
 build/benches/hv_saves.spice: $(wildcard ip/*.spice) benches/supply.sp build/rtl/sequencer.spice gwabs/measure.py $(HV_DRAWN:%=build/extracted/%.spice)
 	mkdir -p build/benches
