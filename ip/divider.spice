@@ -41,15 +41,14 @@ XRB4   NB3   VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=108
 * Speed-up caps
 * ----------------------------------------------------------------------------
 * Four 16x16 um units (0.51 pF each) across the bottom and one across the
-* top. The top unit is 5.9 % longer to cover the comparator input and the
-* string's own capacitance on TAP (about 120 fF). Its length was tuned on the
-* extracted layout with benches/divider.sp, a 3.8 V/us VOUT ramp with the
-* comparator clocked on TAP. The plates' fringe beside each MIM unit grows
-* with the unit, so it adds to both sides alike. The former 17.2 um (7.5 %)
-* left the tap 50 to 55 mV (at VOUT) ahead of VOUT/5 on the extracted layout.
-* The top unit has its bottom plate (c1) on VOUT and the bottom units have
-* theirs on VSS, to keep the plate parasitic off TAP.
-XCT1  TAP   VOUT  sky130_fd_pr__cap_mim_m3_1 w=16 l=16.94
+* top, which has its bottom plate (c1) on VOUT. The bottom units have theirs on
+* VSS, to keep the plate parasitic off TAP.
+*
+* The top unit is 16.725 um long (16.94 um before). The comparator's kickback
+* leaves TAP about 4 mV above its mean at every decision, so the top unit is
+* cut until TAP lags by as much during a 3.8 V/us rise. It was tuned on the
+* extracted layout with benches/divider.sp, which samples TAP at the decisions.
+XCT1  TAP   VOUT  sky130_fd_pr__cap_mim_m3_1 w=16 l=16.725
 XCB1  TAP   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCB2  TAP   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCB3  TAP   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16

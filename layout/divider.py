@@ -53,7 +53,7 @@ TAP_CLEAR     = 1.6      # bottom plate to the TAP via stack, capm.11 and capm.2
 # ----------------------------------------------------------------------------
 CAP_W         = 16.0
 CAP_BOTTOM_L  = 16.0
-CAP_TOP_L     = 16.94    # top unit, see ip/divider.spice
+CAP_TOP_L     = 16.725   # top unit, see ip/divider.spice
 CAP_GAP       = 1.0      # capm to capm on one bottom plate
 PLATE_GAP     = 1.4      # VOUT plate to VSS plate
 PLATE_MARGIN  = 0.2      # met3 beyond capm

@@ -39,7 +39,7 @@ reached by met1 stubs over the ring. TAP joins the top heads of slots 1 and 3
 on the track nearest the ring.
 
 The cap column stands 2.5 um left of the tap ring. The top unit (16 by
-16.94 um) has its own met3 plate on VOUT at the top of the column. The four
+16.725 um) has its own met3 plate on VOUT at the top of the column. The four
 bottom units (16 by 16 um, 1.0 um apart) share one met3 plate on VSS, 1.4 um
 below. Their met4 top plates carry TAP and are joined by a 2 um met4 strap. No
 metal lies under any capm, which a gdstk boolean of the built GDS confirms
@@ -66,7 +66,7 @@ w=0.35 and the same l, which is the schematic's unit. Note that the PCell
 draws the polyres 0.12 um longer than its l parameter, so its units would
 extract as l=108.12. The dummies extract with all three terminals on VSS, and
 LVS drops them, so the schematic has none. The caps extract as
-`sky130_fd_pr__cap_mim_m3_1` w=16 with l=16 and l=16.94.
+`sky130_fd_pr__cap_mim_m3_1` w=16 with l=16 and l=16.725.
 
 The capacitances below are read from the netlist that the pex check writes
 (`build/signoff/divider/netlists/divider.spice`, Magic, capacitance only) in
@@ -74,11 +74,11 @@ the run of `signoff run signoff/divider.toml -j 2` that signed the block off.
 
 | Figure | Value |
 |---|---|
-| Wiring capacitance, whole block | 154.2 fF |
+| Wiring capacitance, whole block | 153.8 fF |
 | TAP to VSS | 99.9 fF |
-| TAP to VOUT | 23.8 fF |
-| TAP, all its wiring | 124.8 fF |
-| VOUT to VSS | 10.2 fF |
+| TAP to VOUT | 23.5 fF |
+| TAP, all its wiring | 124.5 fF |
+| VOUT to VSS | 10.1 fF |
 
 Nearly all of the TAP capacitance is the fringe of each met4 top plate onto
 its own met3 bottom plate, about 25 fF per unit. It adds to the top and bottom
@@ -87,25 +87,36 @@ schematic's former wire-load estimates were 8 fF on TAP and 10 fF on VOUT.
 
 ## 3. Tap error through the rise
 
-The row tap_error takes the largest |5 V(TAP) - V(VOUT)| from VOUT at 4.5 V
-to 300 ns after a 3.8 V/us ramp to 5.4 V ends (`benches/divider.sp`), with
-the comparator schematic clocked on TAP. Its figures at each corner are
-listed below, in mV against at most 25 mV.
+The row tap_error takes the largest |5 V(TAP) - V(VOUT)| at the comparator's
+decision instants, sampled 0.2 ns before each CLK rising edge at the
+comparator's CLK pin (`benches/divider.sp`). Samples are taken from VOUT at
+4.5 V to 300 ns after a 3.8 V/us ramp to 5.4 V ends, with the comparator
+schematic clocked on TAP. The deck also prints the signed extremes at the
+decisions (tap_lead_mv, TAP ahead of VOUT/5, and tap_lag_mv) and the largest
+excursion over every instant of the same window (tap_kickback_mv), which has
+no row. A meas that fails voids the run.
 
-| Corner | Schematic, wire loads, top unit 17.2 um | Extracted, top unit 17.2 um | Extracted, top unit 16.94 um |
-|---|---|---|---|
-| tt | 58.1 | 52.4 | 22.5 |
-| ss_cold | 59.0 | 52.6 | 22.6 |
-| ss_hot | 61.5 | 54.8 | 24.1 |
-| ff_cold | 55.3 | 50.4 | 21.7 |
+The figures at each corner are listed below, in mV against at most 25 mV for
+the row. They come from `signoff run signoff/divider.toml -j 2` (extracted
+layout, top unit 16.725 um) and from `signoff sim` on the extracted layout
+with the top unit at 16.94 um.
 
-The first column comes from `signoff sim signoff/divider.toml divider
---schematic`, the second from `signoff sim` on the first extracted layout,
-and the third from the signing run.
+| Corner | Row, 16.94 um | Row, 16.725 um | Lead, 16.725 um | Lag, 16.725 um | Every instant, 16.94 um | Every instant, 16.725 um |
+|---|---|---|---|---|---|---|
+| tt | 21.96 | 3.73 | 2.49 | 3.73 | 22.45 | 43.92 |
+| ss_cold | 22.02 | 3.78 | 3.18 | 3.78 | 22.56 | 44.80 |
+| ss_hot | 23.60 | 4.05 | 4.05 | 3.00 | 24.06 | 48.60 |
+| ff_cold | 21.27 | 3.01 | 2.18 | 3.01 | 21.75 | 38.68 |
 
-The trip bench still works with the schematic divider (top unit 16.94 um, no
-wire loads). `signoff sim signoff/gwabs.toml trip --samples 0` gave trip_v
-4.9968 V at ss_cold and 4.9932 V at tt.
+With the top unit at 16.94 um the tap led VOUT/5 at every decision, by
+17.3 to 23.6 mV. The schematic divider (top unit 16.725 um, no wire loads)
+gives 13.2, 15.3, 16.8 and 11.4 mV at tt, ss_cold, ss_hot and ff_cold, all
+lead, because it lacks the extracted 125 fF on TAP.
+
+`signoff sim signoff/gwabs.toml trip --corner ss_cold --samples 0` on the
+extracted divider (top unit 16.725 um) gave trip_v 4.9962 V. The trip bench
+holds VOUT still for four clock periods from the operating point, so the
+kickback offset described in section 4.3 has not built up in it.
 
 ## 4. Failures met while drawing
 
@@ -130,9 +141,29 @@ ss_hot it is 9.2 mV peak to peak at TAP (46 mV at VOUT) with VOUT near
 5.4 V, and 21 mV at VOUT near 3.3 V, because the input pair's gate charge
 grows with its input level.
 
-The top unit was cut to 16.94 um, which centres the error about zero. The
-kickback then sets the figure, and at ss_hot the row stands about 1 mV under
-its limit. The figure moves by about 1 mV for each 0.01 um of top unit length
-(0.32 fF). A top unit of 16.93 um gave 25.16 mV at ss_hot. More margin would
-need more capacitance on TAP, since the kickback at VOUT falls as 1/C, or a
-comparator input with less kickback.
+The top unit was first cut to 16.94 um, which centred the excursion over
+every instant about zero. That figure is set by the kickback while CLK is
+high, which the comparator never decides on, and it left the decisions with
+the tap about 20 mV ahead (section 4.3).
+
+### 4.3 Tap ahead of VOUT/5 at the decisions
+
+While CLK is high, the input pair takes charge from TAP, and it returns the
+charge on precharge. The string and the speed-up caps hold TAP for about
+1 us, so TAP settles as a square wave about the resistive ratio, below it
+while CLK is high and above it while CLK is low. Every decision therefore
+sees the tap ahead of VOUT/5 by half the kickback. With VOUT held at 5.0 V
+(extracted divider, top unit 16.725 um, 6 us transient in a copy of the
+bench) it settles at +18.5 mV at tt and +21.6 mV at ss_hot, against
+-0.07 mV with the comparator taken off. The speed-up caps cannot move this
+part.
+
+The top unit was cut to 16.725 um, so that TAP lags during the rise by about
+as much. The lead and the lag at the decisions are then at most 4.05 and
+3.78 mV over the four corners. The lead and the lag each move by about 1 mV for every
+0.01 um of top unit length. The lag is set by the slope, so the error at the
+decisions runs from this centre at 3.8 V/us to the full kickback offset of
+about +20 mV at a slow rise and in regulation, which trips the comparator
+about 20 mV low in VOUT. Less kickback at the comparator input, or more
+capacitance on TAP, would shrink that offset.
+

@@ -27,4 +27,5 @@ still inside its budget. The `trip` bench at ss_cold over 30 mismatch samples
 gave shifts from -34 to +30 mV.
 
 The top unit was later cut to 16.94 um on the extracted layout, where the
-17.2 um unit left the tap 50 to 55 mV ahead of VOUT/5 (`divider_layout.md`).
+17.2 um unit left the tap 50 to 55 mV ahead of VOUT/5, and then to 16.725 um
+to centre the error at the comparator's decisions (`divider_layout.md`).
