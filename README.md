@@ -44,26 +44,30 @@ shifter.
 ## 2. Blocks
 
 Each block is one SPICE subcircuit under `ip/`. The sequencer is SystemVerilog, synthesised by
-`make` to sky130_fd_sc_hd cells and simulated as the kit's transistors.
+`make` to sky130_fd_sc_hd cells and simulated as the kit's transistors. The drawn blocks are
+listed with their layout script and their own configuration.
 
-| Block | File | Ports |
-|---|---|---|
-| pump_stage | ip/pump_stage.spice | VIN VOUT PH0 PH1 PH2 PH3 VDD VSS |
-| pump_core | ip/pump_core.spice | VDD VOUT PH0 PH1 PH2 PH3 VSS |
-| clkgen | ip/clkgen.spice | CLK RUN BELOW PH0 PH1 PH2 PH3 VDD VSS |
-| comparator | ip/comparator.spice | INP INN CLK BELOW ABOVE VDD VSS |
-| divider | ip/divider.spice | VOUT TAP VSS |
-| level_shifter | ip/level_shifter.spice | IN OUT VOUT VDD VSS |
-| discharge | ip/discharge.spice | VOUT G VDD |
-| sequencer | rtl/sequencer.sv | clk rst_n en above run dis ready |
-| gwabs (top) | ip/gwabs.spice | VDD VSS VOUT CLK VREF EN RST_N READY |
+| Block | File | Ports | Layout | Own configuration and row |
+|---|---|---|---|---|
+| pump_stage | ip/pump_stage.spice | VIN VOUT PH0 PH1 PH2 PH3 VDD VSS | in the core | |
+| pump_core | ip/pump_core.spice | VDD VOUT PH0 PH1 PH2 PH3 VSS | layout/pump_core.py | signoff/pump_core.toml, core_current |
+| clkgen | ip/clkgen.spice | CLK RUN BELOW PH0 PH1 PH2 PH3 VDD VSS | not drawn | |
+| comparator | ip/comparator.spice | INP INN CLK BELOW ABOVE VDD VSS | layout/comparator.py | signoff/comparator.toml, offset |
+| divider | ip/divider.spice | VOUT TAP VSS | layout/divider.py | signoff/divider.toml, tap_error |
+| level_shifter | ip/level_shifter.spice | IN OUT VOUT VDD VSS | layout/level_shifter.py | signoff/level_shifter.toml, flip_rails |
+| discharge | ip/discharge.spice | VOUT G VDD | layout/discharge.py | signoff/discharge.toml, hold_drop |
+| sequencer | rtl/sequencer.sv | clk rst_n en above run dis ready | kit cells, not placed | |
+| gwabs (top) | ip/gwabs.spice | VDD VSS VOUT CLK VREF EN RST_N READY | not drawn | |
 
-The pump core is drawn by `layout/pump_core.py`, a short gdstk script, and has its own
-configuration, `signoff/pump_core.toml` (DRC, LVS, extraction and the row core_current). In
-`signoff/gwabs.toml` the core has its layout key, so every supply, power-up and core bench
-simulates the netlist extracted in the same run, and a run without the layout fails. The
-drawn blocks carry no wire-load estimates. The other blocks are simulated as schematics with
-junction areas and estimated wire loads.
+Each layout is a short gdstk script that writes `build/gds/BLOCK.gds`. The scripts share
+`layout/shapes.py` (rectangles, cuts, taps and a transistor drawn from rectangles), and the
+comparator places the kit's standard cells by reference to the kit's GDS. Each drawn block has
+its own configuration of kind analog (DRC, LVS, extraction and one row of the project's own on
+that block alone), and in `signoff/gwabs.toml` it has its layout key, so every supply, trip,
+noise, power-up and block bench simulates the netlists extracted in the same run, and a run
+without a layout fails. The drawn blocks carry no wire-load estimates. The clock generator and
+the sequencer are simulated as schematics, with junction areas and, for the clock generator,
+estimated wire loads, and the wires between blocks are estimated in `ip/gwabs.spice`.
 
 ## 3. Results
 
@@ -109,15 +113,16 @@ row of the specification. Its last line is the verdict, and only SIGNOFF PASS is
 run that ends SIGNOFF OPEN has every failure listed in `signoff/pending`, which is the one list of
 unmet figures and parts not yet built.
 
-    make            # synthesise the sequencer, draw and extract the pump core, and write the
-                    # save list of the 5 V devices
+    make            # synthesise the sequencer, draw the five drawn blocks, extract those with
+                    # 5 V devices, and write the save list of the 5 V devices
     make sim        # typical supply bench, printing its figures
     make logic      # sequencer bench and reset test in Icarus
     make flow       # sequencer through the stock OpenROAD flow
     make test       # install the pinned Python packages, pytest, then signoff run on each
                     # configuration (what CI runs)
     make crossings  # block benches at the crossings of the ranges (not in CI)
-    make records    # model records over load, supply and mismatch (not in CI)
+    make records    # model records over load, supply and mismatch, and five mismatch
+                    # samples of the whole supply at ss_cold (not in CI)
     make plots      # datasheet curves from finished runs (not in CI)
     make bipolar    # supply at ss_cold with and without the kit's bipolars in the
                     # extracted core (not in CI)
@@ -139,7 +144,7 @@ runs are most of it (`doc/notes/supply_run_time.md`).
 | tb/ | sequencer testbench and reset test (Icarus) |
 | benches/ | ngspice decks and the trip, noise, model, logic and flow commands |
 | gwabs/ | raw-file reader, supply measurements, the model and its records |
-| layout/ | gdstk script of the pump core and the script of its picture |
+| layout/ | gdstk scripts of the drawn blocks, their shared shapes module and the picture script |
 | flow/ | OpenROAD flow script, settings and constraints of the sequencer |
 | tools/ | Yosys script, kit-cell netlist writer and the datasheet plot script |
 | signoff/ | configurations, locked limits and the pending list; crossings/ and records/ hold the configurations that `make crossings` and `make records` run |
