@@ -38,13 +38,15 @@ INP_Y         = 3.6      # INP and INN runs under the quad
 INN_Y         = 4.2
 QUAD_LOW_Y    = 5.2
 QUAD_HIGH_Y   = 11.5
-DRAIN_CROSS   = (9.1, 10.5)     # DP and DN crossover
+DN_CROSS_Y    = 9.2      # DN run between the quad rows
+DP_CROSS_Y    = 10.5     # DP run between the quad rows
 TAIL_HOP_Y    = 15.5
 DP_JOG_Y      = 16.2
 LATCH_N_Y     = 16.9
-LATCH_CROSS   = (20.75, 22.15)  # XP and XN crossover
+XN_CROSS_Y    = 20.95    # XN run between the latch rows
+XP_CROSS_Y    = 21.95    # XP run between the latch rows
 LATCH_P_Y     = 23.0
-STRAP_Y       = 25.3
+STRAP_Y       = 24.15
 ROW_Y         = 25.85    # VPWR of the flipped cell row
 
 INP_X         = 5.6      # INP left, INN right
@@ -121,14 +123,11 @@ def quad_half(cell):
         rect(cell, "nsdm", x - DUMMY_PITCH + 1.0, y - 0.125, x + 0.5, y + width + 0.125)
     tap_column(cell, TAP_X[0], VSS_RAIL, TAP_X[1], LATCH_N_Y + 3.0)
     outer, inner = low.columns
-    cross_low, cross_high = DRAIN_CROSS
 
     # bottom half (XM2 on this side): source in to TAIL, drain out to DN
     wire(cell, "met1", [(inner, QUAD_LOW_Y + 0.5), (inner, TAIL_BAR_Y)])
-    wire(cell, "met1", [(outer, QUAD_LOW_Y + 2.5), (outer, cross_high + 0.25)])
 
     # top half (XM1 on this side): drain in to DP, source out to TAIL
-    wire(cell, "met1", [(inner, QUAD_HIGH_Y + 2.5), (inner, cross_low - 0.25)])
     wire(cell, "met1", [(inner, QUAD_HIGH_Y + 2.5), (inner, LATCH_N_Y + 0.5)])
     wire(cell, "met1", [(outer, QUAD_HIGH_Y + 0.5), (outer, TAIL_HOP_Y), (-TAIL_X, TAIL_HOP_Y)])
     jump(cell, -TAIL_X, TAIL_HOP_Y)
@@ -174,10 +173,10 @@ def draw_half(lib, kit):
         wire(cell, "met1", [(column, LATCH_P_Y + 0.3), (column, vdd)])
 
     # XP: latch drains and the XP precharge drain, strap, up to the first inverter
-    cross_low, cross_high = LATCH_CROSS
     wire(cell, "met1", [(xp_column, LATCH_N_Y + 2.5), (xp_column, LATCH_P_Y + 0.5)])
-    path(cell, "met1", [(gate_x, latch_n.gate[1]), (gate_x, latch_p.gate[1])], 0.32)
-    wire(cell, "met1", [(xp_column, LATCH_P_Y + 1.5), (xp_column, STRAP_Y)])
+    jump(cell, gate_x, latch_n.gate[1])
+    jump(cell, gate_x, latch_p.gate[1])
+    wire(cell, "met2", [(gate_x, latch_n.gate[1]), (gate_x, latch_p.gate[1])])
     wire(cell, "met1", [(pre_x.columns[1], LATCH_P_Y + 0.3), (pre_x.columns[1], STRAP_Y)])
     inverter_a = -1.865
     riser = (pre_x.columns[1] + xp_column) / 2
@@ -226,33 +225,38 @@ def draw_half(lib, kit):
 # ----------------------------------------------------------------------------
 # Crossovers
 # ----------------------------------------------------------------------------
-def crossover(cell, left, right, low, high, jog=0.6):
-    """Net A from left to right, and net B as A turned 180 degrees about the box centre.
+def drain_cross(cell):
+    """DP and DN between the quad rows, each an L of equal met1 and met2.
 
-    Each net crosses once on met2 and once on met3, so both carry the same
-    shapes and see the same neighbours inside the box.
+    DP comes down from the upper left drain and DN from the upper right one.
+    Each turns across the axis on its own met2 run, 1.3 um from the other,
+    and drops onto the far lower drain, so the two cross only once, at right
+    angles, where DP passes over the DN feeder.
     """
-    middle = (low + high) / 2
-    inside, outside = sorted((left, right), key=abs)
+    width = INPUT_HALF[0]
+    outer = INNER + 1.29
+    top = QUAD_HIGH_Y + 0.5
+    bottom = QUAD_LOW_Y + width - 0.5
+    for sign, run in ((-1, DP_CROSS_Y), (1, DN_CROSS_Y)):
+        wire(cell, "met1", [(sign * INNER, top), (sign * INNER, run)])
+        jump(cell, sign * INNER, run)
+        wire(cell, "met2", [(sign * INNER, run), (-sign * outer, run)])
+        jump(cell, -sign * outer, run)
+        wire(cell, "met1", [(-sign * outer, run), (-sign * outer, bottom)])
 
-    for sign in (1, -1):
-        def at(x, y):
-            return (sign * x, middle + sign * (y - middle))
 
-        # met2 at the low crossing
-        wire(cell, "met2", [at(left, low), at(right, low)])
-        jump(cell, *at(left, low))
-        jump(cell, *at(right, low))
+def latch_cross(cell):
+    """XP and XN between the latch rows, one met2 run each.
 
-        # met3 at the high crossing, dropped clear of the other net's met2
-        wire(cell, "met3", [at(outside, high), at(inside, high)])
-        path(cell, "met3", [at(inside, high), at(inside, high - jog)], 0.4)
-        stack(cell, *at(outside, high), "met1", "met3")
-        stack(cell, *at(inside, high - jog), "met1", "met3")
-
-        # feeders over the whole box
-        for x in (left, right):
-            wire(cell, "met1", [at(x, low - 0.25), at(x, high + 0.25)])
+    Each run joins the drain column on its own side to the gate line on the
+    other, so XP crosses the XN column once and XN the XP column once, both at
+    right angles on the same layers.
+    """
+    column = INNER + 0.44
+    gate = INNER + 1.085
+    for sign, run in ((-1, XP_CROSS_Y), (1, XN_CROSS_Y)):
+        jump(cell, sign * column, run)
+        wire(cell, "met2", [(sign * column, run), (-sign * gate, run)])
 
 
 # ----------------------------------------------------------------------------
@@ -292,8 +296,8 @@ def draw_top(lib, half, kit):
         wire(cell, "met1", [(-side * gate_x, run), (-side * gate_x, low_gate)])
 
     # DP and DN, XP and XN
-    crossover(cell, -INNER, INNER + 1.29, *DRAIN_CROSS)
-    crossover(cell, -(INNER + 0.44), INNER + 1.085, *LATCH_CROSS)
+    drain_cross(cell)
+    latch_cross(cell)
 
     # and2b between the halves, VPWR at the bottom
     cell.add(gdstk.Reference(kit["sky130_fd_sc_hd__and2b_1"], (-1.38, top), x_reflection=True))
