@@ -9,13 +9,13 @@
 * XP falls when INP > INN, XN falls when INP < INN. Both are precharged to VDD
 * while CLK is low.
 
-* tail, drawn as two w=1.5 halves either side of the mirror axis
-XMT   TAIL CLK  VSS  VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ sets the integration current
+* tail, drawn as two halves of two w=1.5 fingers either side of the mirror axis
+XMT   TAIL CLK  VSS  VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sets the integration current, w=6 with the input pair for the decision time
 
-* input pair, each device drawn as two w=3 halves in a cross-quad with
+* input pair, each device drawn as two w=5 halves in a cross-quad with
 * shorted dummies at the row ends
-XM1   DP   INP  TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um^2, 1.9 mV Vth sigma for the pair
-XM2   DN   INN  TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=1    ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um^2, 1.9 mV Vth sigma for the pair
+XM1   DP   INP  TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 10 um^2 and 1.5 mV Vth sigma for the pair, w=6 took 2.44 ns to decide at ss_cold with the drawn wiring
+XM2   DN   INN  TAIL VSS sky130_fd_pr__nfet_01v8 w=10 l=1   ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 10 um^2, 1.5 mV Vth sigma for the pair
 
 * cross-coupled latch
 XM3   XP   XN   DP   VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ minimum length, regeneration tau 0.3 ns at ss_cold

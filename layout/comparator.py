@@ -12,8 +12,8 @@ from shapes import Device, cut_array, label, path, rect, via
 # Sizes (um)
 # ----------------------------------------------------------------------------
 # width, length
-TAIL_HALF     = (1.5, 0.15)   # two halves of XMT
-INPUT_HALF    = (3.0, 1.0)    # two halves each of XM1 and XM2, and the dummies
+TAIL_HALF     = (1.5, 0.15)   # two halves of XMT, two fingers each
+INPUT_HALF    = (5.0, 1.0)    # two halves each of XM1 and XM2, and the dummies
 LATCH_N       = (3.0, 0.15)
 LATCH_P       = (2.0, 0.15)
 PRECHARGE     = (0.5, 0.15)
@@ -37,17 +37,17 @@ TAIL_BAR_Y    = 2.9
 INP_Y         = 3.6      # INP and INN runs under the quad
 INN_Y         = 4.2
 QUAD_LOW_Y    = 5.2
-QUAD_HIGH_Y   = 11.5
-DN_CROSS_Y    = 9.2      # DN run between the quad rows
-DP_CROSS_Y    = 10.5     # DP run between the quad rows
-TAIL_HOP_Y    = 15.5
-DP_JOG_Y      = 16.2
-LATCH_N_Y     = 16.9
-XN_CROSS_Y    = 20.95    # XN run between the latch rows
-XP_CROSS_Y    = 21.95    # XP run between the latch rows
-LATCH_P_Y     = 23.0
-STRAP_Y       = 24.15
-ROW_Y         = 25.85    # VPWR of the flipped cell row
+QUAD_HIGH_Y   = 13.5
+DN_CROSS_Y    = 11.2     # DN run between the quad rows
+DP_CROSS_Y    = 12.5     # DP run between the quad rows
+TAIL_HOP_Y    = 19.5
+DP_JOG_Y      = 20.2
+LATCH_N_Y     = 20.9
+XN_CROSS_Y    = 24.95    # XN run between the latch rows
+XP_CROSS_Y    = 25.95    # XP run between the latch rows
+LATCH_P_Y     = 27.0
+STRAP_Y       = 28.15
+ROW_Y         = 29.85    # VPWR of the flipped cell row
 
 INP_X         = 5.6      # INP left, INN right
 TAIL_X        = 6.2
@@ -144,11 +144,12 @@ def quad_half(cell):
 def draw_half(lib, kit):
     cell = lib.new_cell("comparator_half")
 
-    # tail half, drain in
+    # tail half, drain between the two sources
     width, length = TAIL_HALF
-    tail = Device(cell, "nlv", -INNER - 0.585, TAIL_Y, width, length, 1, gate_up=False)
-    source, drain = tail.columns
-    wire(cell, "met1", [(source, TAIL_Y + 0.5), (source, VSS_RAIL)])
+    tail = Device(cell, "nlv", -INNER - 1.025, TAIL_Y, width, length, 2, gate_up=False)
+    source, drain, inner_source = tail.columns
+    for column in (source, inner_source):
+        wire(cell, "met1", [(column, TAIL_Y + 0.5), (column, VSS_RAIL)])
     wire(cell, "met1", [(drain, TAIL_Y + 1.0), (drain, TAIL_BAR_Y)])
     jump(cell, *tail.gate)
 
