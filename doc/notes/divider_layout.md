@@ -167,3 +167,22 @@ about +20 mV at a slow rise and in regulation, which trips the comparator
 about 20 mV low in VOUT. Less kickback at the comparator input, or more
 capacitance on TAP, would shrink that offset.
 
+
+## 5. After the comparator's input pair was widened
+
+The comparator's input pair was later widened from w=6 to w=10 for its
+decision time (`comparator_layout.md`, section 6). Its larger gate charge
+raises the kickback on TAP, and the row was run again with the top unit
+unchanged at 16.725 um (`signoff run signoff/divider.toml -j 2`, extracted
+divider, comparator schematic as the load). The figures are in mV.
+
+| Corner | Row | Lead | Lag | Every instant |
+|---|---|---|---|---|
+| tt | 7.75 | 3.56 | 7.75 | 73.8 |
+| ss_cold | 8.91 | 3.68 | 8.91 | 76.6 |
+| ss_hot | 7.50 | 5.08 | 7.50 | 82.7 |
+| ff_cold | 6.36 | 3.07 | 6.36 | 64.9 |
+
+The row holds with 16 mV to spare. The kickback that the decisions see in
+regulation (section 4.3) grows in the same proportion, so the comparator now
+trips roughly 30 to 40 mV low in VOUT once VOUT has settled.
