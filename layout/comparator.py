@@ -6,7 +6,7 @@ import os
 
 import gdstk
 
-from shapes import Device, cut_array, label, path, rect, via
+from shapes import Device, cut_array, label, path, rect, via, write
 
 # ----------------------------------------------------------------------------
 # Sizes (um)
@@ -342,10 +342,7 @@ def main():
             lib.add(raw)
     half = draw_half(lib, kit)
     draw_top(lib, half, kit)
-    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-    target = os.path.join(root, "build", "gds", "comparator.gds")
-    os.makedirs(os.path.dirname(target), exist_ok=True)
-    lib.write_gds(target)
+    write(lib)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
 # ----------------------------------------------------------------------------
 # discharge.py - draws the exit switch as GDS
 # ----------------------------------------------------------------------------
-import os
-
 import gdstk
 
-from shapes import Device, label, rect, tap_ring, tie, via
+from shapes import Device, label, rect, tap_ring, tie, via, write
 
 # ----------------------------------------------------------------------------
 # Sizes (um)
@@ -65,10 +63,7 @@ def draw_switch(lib):
 def main():
     lib = gdstk.Library("discharge")
     draw_switch(lib)
-    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-    target = os.path.join(root, "build", "gds", "discharge.gds")
-    os.makedirs(os.path.dirname(target), exist_ok=True)
-    lib.write_gds(target)
+    write(lib)
 
 
 if __name__ == "__main__":

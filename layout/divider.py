@@ -1,11 +1,10 @@
 # ----------------------------------------------------------------------------
 # divider.py - draws the VOUT/5 divider as GDS
 # ----------------------------------------------------------------------------
-import os
-
 import gdstk
 
-from shapes import cut_array, label, rect, tap_ring, tie, via
+from shapes import (CAP_GAP, PLATE_MARGIN, TOP_INSET, label, mim_units, rect, tap_ring, tie,
+                    via, write)
 
 # ----------------------------------------------------------------------------
 # Resistor units (um)
@@ -54,11 +53,7 @@ TAP_CLEAR     = 1.6      # bottom plate to the TAP via stack, capm.11 and capm.2
 CAP_W         = 16.0
 CAP_BOTTOM_L  = 16.0
 CAP_TOP_L     = 16.725   # top unit, see ip/divider.spice
-CAP_GAP       = 1.0      # capm to capm on one bottom plate
 PLATE_GAP     = 1.4      # VOUT plate to VSS plate
-PLATE_MARGIN  = 0.2      # met3 beyond capm
-TOP_INSET     = 0.3      # met4 inside capm
-VIA3_PITCH    = 2.0
 STRAP_W       = 2.0      # met4 between the two top plates
 
 
@@ -189,21 +184,6 @@ def wire_string(cell, ring, ends):
 # ----------------------------------------------------------------------------
 # Speed-up caps
 # ----------------------------------------------------------------------------
-def mim_column(cell, x0, y0, length, count):
-    """Units stacked upwards from (x0, y0) on one bottom plate, under one top plate."""
-    span = count * length + (count - 1) * CAP_GAP
-    for i in range(count):
-        y = y0 + i * (length + CAP_GAP)
-        rect(cell, "capm", x0, y, x0 + CAP_W, y + length)
-        cut_array(cell, "via3", x0 + 0.5, y + 0.5, x0 + CAP_W - 0.5, y + length - 0.5,
-                  0.2, 0.2, VIA3_PITCH)
-    rect(cell, "met3", x0 - PLATE_MARGIN, y0 - PLATE_MARGIN, x0 + CAP_W + PLATE_MARGIN,
-         y0 + span + PLATE_MARGIN)
-    rect(cell, "met4", x0 + TOP_INSET, y0 + TOP_INSET, x0 + CAP_W - TOP_INSET,
-         y0 + span - TOP_INSET)
-    return span
-
-
 def draw_caps(cell, ring):
     right = ring[0] - SIDE_GAP - PLATE_MARGIN
     left = right - CAP_W
@@ -211,10 +191,10 @@ def draw_caps(cell, ring):
 
     # top unit on VOUT, bottom units on VSS
     top_y0 = top - CAP_TOP_L
-    mim_column(cell, left, top_y0, CAP_TOP_L, 1)
+    mim_units(cell, left, top_y0, CAP_W, CAP_TOP_L, 1, across=False)
     bottom_span = 4 * CAP_BOTTOM_L + 3 * CAP_GAP
     bottom_y0 = top_y0 - 2 * PLATE_MARGIN - PLATE_GAP - bottom_span
-    mim_column(cell, left, bottom_y0, CAP_BOTTOM_L, 4)
+    mim_units(cell, left, bottom_y0, CAP_W, CAP_BOTTOM_L, 4, across=False)
 
     # TAP: one top plate
     middle = (left + right) / 2
@@ -264,10 +244,7 @@ def draw_divider(lib):
 def main():
     lib = gdstk.Library("divider")
     draw_divider(lib)
-    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-    target = os.path.join(root, "build", "gds", "divider.gds")
-    os.makedirs(os.path.dirname(target), exist_ok=True)
-    lib.write_gds(target)
+    write(lib)
 
 
 if __name__ == "__main__":

@@ -2,11 +2,10 @@
 # level_shifter.py - draws the VDD-to-VOUT level shifter as GDS
 # ----------------------------------------------------------------------------
 import math
-import os
 
 import gdstk
 
-from shapes import SD, Device, label, path, rect, tap_ring, tap_strip, tie, via
+from shapes import SD, Device, label, path, rect, tap_ring, tap_strip, tie, via, write
 
 # ----------------------------------------------------------------------------
 # Sizes (um)
@@ -157,10 +156,7 @@ def main():
     lib = gdstk.Library("level_shifter")
     half, nmos, pmos = draw_half(lib)
     draw_shifter(lib, half, nmos, pmos)
-    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-    target = os.path.join(root, "build", "gds", "level_shifter.gds")
-    os.makedirs(os.path.dirname(target), exist_ok=True)
-    lib.write_gds(target)
+    write(lib)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,10 @@
 # ----------------------------------------------------------------------------
 # pump_core.py - draws the four-stage pump core as GDS
 # ----------------------------------------------------------------------------
-import os
-
 import gdstk
 
-from shapes import (GATE_PAD, Device, cut_array, frame, label, path, rect, tap_ring,
-                    tap_strip, tie, via)
+from shapes import (CAP_GAP, GATE_PAD, PLATE_MARGIN, TOP_INSET, Device, frame, label, mim_units,
+                    path, rect, tap_ring, tap_strip, tie, via, write)
 
 # ----------------------------------------------------------------------------
 # Sizes (um)
@@ -14,11 +12,7 @@ from shapes import (GATE_PAD, Device, cut_array, frame, label, path, rect, tap_r
 PUMP_CAP      = 24.3     # pump cap unit side, two units a side
 BOOST_CAP     = 17.0     # boost cap side
 RESERVOIR_CAP = 22.4     # reservoir unit side, two units a node
-CAP_GAP       = 1.0      # capm to capm on one bottom plate
 PLATE_GAP     = 1.4      # bottom plate to unrelated met3
-PLATE_MARGIN  = 0.2      # met3 bottom plate beyond capm
-TOP_INSET     = 0.3      # met4 top plate inside capm
-VIA3_PITCH    = 2.0      # via3 grid on a top plate
 
 # width per finger, length, fingers
 MA1N          = (0.84, 0.15, 1)
@@ -107,23 +101,8 @@ def chain(cell, x, inverters, phase_y):
 
 
 # ----------------------------------------------------------------------------
-# Capacitors
+# Stage width
 # ----------------------------------------------------------------------------
-def mim_units(cell, x0, y0, side, count):
-    """Units in a row on one bottom plate under one top plate."""
-    span = count * side + (count - 1) * CAP_GAP
-    for i in range(count):
-        x = x0 + i * (side + CAP_GAP)
-        rect(cell, "capm", x, y0, x + side, y0 + side)
-        cut_array(cell, "via3", x + 0.5, y0 + 0.5, x + side - 0.5, y0 + side - 0.5,
-                  0.2, 0.2, VIA3_PITCH)
-    rect(cell, "met3", x0 - PLATE_MARGIN, y0 - PLATE_MARGIN, x0 + span + PLATE_MARGIN,
-         y0 + side + PLATE_MARGIN)
-    rect(cell, "met4", x0 + TOP_INSET, y0 + TOP_INSET, x0 + span - TOP_INSET,
-         y0 + side - TOP_INSET)
-    return span + 2 * PLATE_MARGIN
-
-
 def stage_width():
     return (2 * PUMP_CAP + CAP_GAP + 2 * PLATE_MARGIN + PLATE_GAP
             + BOOST_CAP + 2 * PLATE_MARGIN)
@@ -138,9 +117,9 @@ def draw_half(lib):
     bottom = CAP_Y + PLATE_MARGIN
 
     # pump and boost caps
-    width = mim_units(cell, left + PLATE_MARGIN, bottom, PUMP_CAP, 2)
+    width = mim_units(cell, left + PLATE_MARGIN, bottom, PUMP_CAP, PUMP_CAP, 2) + 2 * PLATE_MARGIN
     boost_left = left + width + PLATE_GAP
-    mim_units(cell, boost_left + PLATE_MARGIN, bottom, BOOST_CAP, 1)
+    mim_units(cell, boost_left + PLATE_MARGIN, bottom, BOOST_CAP, BOOST_CAP, 1)
 
     # drivers
     chain(cell, left + PUMP_CHAIN_X, [(MA1N, MA1P), (MA2N, MA2P), (MA3N, MA3P)], PH_PUMP_Y)
@@ -274,7 +253,7 @@ def draw_core(lib, stage):
         middle = x0 + column / 2
         for side in (1, -1):
             y0 = CAP_Y + PLATE_MARGIN if side > 0 else -CAP_Y - PLATE_MARGIN - RESERVOIR_CAP
-            mim_units(cell, x0 + PLATE_MARGIN, y0, RESERVOIR_CAP, 1)
+            mim_units(cell, x0 + PLATE_MARGIN, y0, RESERVOIR_CAP, RESERVOIR_CAP, 1)
             vss = side * (ROW_Y + RAIL_VSS)
             plate = side * (CAP_Y + 0.1)
             rect(cell, "met3", x0 + 2.0, min(vss, plate) - 0.25, x0 + 3.0, max(vss, plate) + 0.25)
@@ -298,10 +277,7 @@ def main():
     half = draw_half(lib)
     stage = draw_stage(lib, half)
     draw_core(lib, stage)
-    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-    target = os.path.join(root, "build", "gds", "pump_core.gds")
-    os.makedirs(os.path.dirname(target), exist_ok=True)
-    lib.write_gds(target)
+    write(lib)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,15 @@
 # ----------------------------------------------------------------------------
 # shapes.py - shapes, cuts, taps and transistors for the layout scripts
 # ----------------------------------------------------------------------------
+import os
+
 import gdstk
 
 SD            = 0.29     # source/drain strip between gates
+CAP_GAP       = 1.0      # capm to capm on one bottom plate
+PLATE_MARGIN  = 0.2      # met3 bottom plate beyond capm
+TOP_INSET     = 0.3      # met4 top plate inside capm
+VIA3_PITCH    = 2.0      # via3 grid on a top plate
 GATE_PAD      = 0.5      # gate pad centre left of the diffusion
 
 GRID          = 0.005    # manufacturing grid
@@ -206,3 +212,38 @@ def path(cell, layer, points, width=0.3):
              max(x0, x1) + width / 2, max(y0, y1) + width / 2)
 
 
+
+
+# ----------------------------------------------------------------------------
+# MIM capacitors
+# ----------------------------------------------------------------------------
+def mim_units(cell, x0, y0, width, height, count, across=True):
+    """Units in a row (across) or a column on one bottom plate under one top plate.
+
+    Returns the span of the units along the row or column, plates excluded.
+    """
+    pitch = (width if across else height) + CAP_GAP
+    span = count * (pitch - CAP_GAP) + (count - 1) * CAP_GAP
+    for i in range(count):
+        x = x0 + i * pitch if across else x0
+        y = y0 if across else y0 + i * pitch
+        rect(cell, "capm", x, y, x + width, y + height)
+        cut_array(cell, "via3", x + 0.5, y + 0.5, x + width - 0.5, y + height - 0.5,
+                  0.2, 0.2, VIA3_PITCH)
+    x1 = x0 + (span if across else width)
+    y1 = y0 + (height if across else span)
+    rect(cell, "met3", x0 - PLATE_MARGIN, y0 - PLATE_MARGIN, x1 + PLATE_MARGIN,
+         y1 + PLATE_MARGIN)
+    rect(cell, "met4", x0 + TOP_INSET, y0 + TOP_INSET, x1 - TOP_INSET, y1 - TOP_INSET)
+    return span
+
+
+# ----------------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------------
+def write(lib):
+    """Write the library to build/gds/NAME.gds of the project."""
+    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+    target = os.path.join(root, "build", "gds", lib.name + ".gds")
+    os.makedirs(os.path.dirname(target), exist_ok=True)
+    lib.write_gds(target)
