@@ -99,8 +99,12 @@ deps:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Simulations at once. Six keep the ten supply runs of signoff/gwabs.toml in
+# two waves with less memory contention than eight (doc/notes/supply_run_time.md).
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
+
 signoff: all
-	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(JOBS); done
 
 test: deps
 	$(MAKE) all

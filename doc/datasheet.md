@@ -31,10 +31,12 @@ level shifter and a 5 V discharge PMOS complete the supply.
 ```
 
 Every figure in this datasheet names the run that made it and says whether it comes from the
-model, the schematic or the extracted layout. In every supply, power-up and model run the pump
-core is the netlist extracted from its layout in the same run, and the other blocks are
-schematics with junction areas and estimated wire loads. Such runs are labelled "extracted
-core" below.
+model, the schematic or the extracted layout. The pump core, comparator, divider, level shifter
+and discharge switch are drawn (section 8), and every supply, trip, noise, power-up and block
+run simulates the netlists extracted from their layouts in the same run. The clock generator
+and the sequencer are schematics with junction areas (and, for the clock generator, estimated
+wire loads), and the wires between blocks are estimated at the top level. Such runs are
+labelled "extracted blocks" below.
 
 ## 2. Pins
 
@@ -201,11 +203,38 @@ Figure 5. Mean VOUT against the load sink from the model, with its parameters fi
 corner and supply end (`make records`, `doc/records/load_regulation.md`). The specification's
 limits hold at 10 uA.
 
+## 8. Layout
+
+Five blocks are drawn, each by a short gdstk script under `layout/`, and each passes DRC (the
+kit's KLayout deck and Magic's full rules) and LVS in its own configuration, where one row of the
+project's own judges the extracted block alone. The drawn blocks are listed in the following
+table with the figures of their own configurations from the CI run of section 4.
+
+| Block | Area (um2) | Wiring capacitance (fF) | Matching | Own row, worst corner | Limit |
+|---|---|---|---|---|---|
+| pump_core | 36,098 | | side B of each stage is side A turned 180 degrees | core_current 38.60 uA (ss_cold) | at least 20 uA |
+| divider | 5,063 | 153.8 | 20 units and 2 dummies, straight and parallel, bottom units on the centroid of the top units | tap_error 8.9 mV (ss_cold) | at most 25 mV |
+| comparator | 497.1 | 59.6 | input pair as a cross-quad with dummies, halves mirrored about one axis | offset +0.28 mV (ss_hot), without mismatch | within 1 mV |
+| level_shifter | 377.6 | 27.2 | halves mirrored, 5 V devices in guard rings | flip_rails 1.1 uV (ss_cold) | at most 0.1 V |
+| discharge | 190.8 | 18.7 | own n-well on VOUT in an n+ ring, p+ ring outside | hold_drop 12.8 mV (ss_cold) | at most 0.1 V |
+
+tap_error is the largest |5 V(TAP) - V(VOUT)| at the comparator's decisions while VOUT ramps at
+3.8 V/us through the trip point, and flip_rails is OUT's distance from its rail 95 ns after each
+flip with VOUT at 5.4 V. The comparator's own offset row also catches a planted fault that
+lengthens the wiring of one side of its latch (6.5 to 7.7 mV under the fault). The clock
+generator is not drawn (section 10). The design notes `doc/notes/blocks_layout.md` and
+`doc/notes/pump_core_layout.md` give the floorplans and the extracted capacitances.
+
 ![Pump core layout](pump_core_layout.png)
 
 Figure 6. The pump core as drawn by `layout/pump_core.py`, 36,098 um2.
 
-## 8. Application notes
+![Drawn blocks](blocks_layout.png)
+
+Figure 7. From left to right, the divider, comparator, level shifter and discharge switch as
+drawn by their scripts under `layout/`, at one scale (`make plots`).
+
+## 9. Application notes
 
 Reference. VREF sets VOUT as 5 VREF plus about half a pump step. The comparator's input pair
 draws only switching charge from VREF, and the benches drive it through 10 kOhm with 1 pF to
@@ -223,7 +252,7 @@ the step per cycle and the ripple and lengthens the rise in proportion. The load
 While disabled, VOUT is held at VDD through the discharge PMOS, which carries the sink and the
 divider with less than 0.1 V of drop.
 
-## 9. Not run and limitations
+## 10. Not run and limitations
 
 The following were not run or are not covered, and each is stated here so that no figure above is
 read beyond its run.
@@ -243,10 +272,20 @@ read beyond its run.
   n-well in the rise and up to 0.92 V on exit (stage bench, `doc/notes/stage_wells.md`), and the
   supply runs record both junction kinds per phase. The lateral PNP into the p-well is in no kit
   model and is not simulated.
-- Mismatch. The 30-sample mismatch run covers the divider and comparator (trip point). Pump
-  mismatch enters only the model's records. No supply run is simulated with mismatch.
-- Layout. Only the pump core is drawn and extracted. The other blocks are schematics with
-  estimated wire loads, and the top level has no layout.
+- Mismatch. The 30-sample mismatch run of CI covers the divider and comparator (trip point).
+  Five fixed-seed mismatch samples of the whole supply at ss_cold and 1.35 V, on the extracted
+  blocks, are a record outside CI (section 4, `doc/records/supply_mismatch.md`), and pump
+  mismatch alone enters the model's yield grid.
+- Layout. The clock generator is not drawn, and the sequencer's cells are not placed, so both
+  are simulated as schematics. The top level has no layout, and its wires between blocks are
+  estimates. Extraction is of capacitance only, so wire resistance is not simulated.
+- Comparator kickback. The comparator's input pair swings TAP by 65 to 83 mV (referred to VOUT)
+  between the two halves of each cycle, and every decision sees the upper half. With VOUT held
+  at 5.0 V, TAP stood 26 to 34 mV (referred to VOUT) above VOUT/5 at the decisions over the four
+  corners, so in regulation the comparator trips that much below the static trip point of the
+  trip row, which holds VOUT for only four cycles. The supply rows include this offset. The
+  figure comes from a copy of the divider bench with VOUT held for 3 us (extracted divider,
+  comparator schematic), outside CI (`doc/notes/blocks_layout.md`, section 4).
 - The model's rise. The model's rise from held-VOUT currents is 30 to 40 % shorter than the
   transistors' (`doc/notes/model.md`), so no row uses it and the records scale it.
 - The negative pump for an erase rail, from the same stage, is later work.

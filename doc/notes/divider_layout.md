@@ -184,5 +184,5 @@ divider, comparator schematic as the load). The figures are in mV.
 | ff_cold | 6.36 | 3.07 | 6.36 | 64.9 |
 
 The row holds with 16 mV to spare. The kickback that the decisions see in
-regulation (section 4.3) grows in the same proportion, so the comparator now
-trips roughly 30 to 40 mV low in VOUT once VOUT has settled.
+regulation (section 4.3) grows in the same proportion. With VOUT held at
+5.0 V it is 25 to 34 mV at the decisions (`blocks_layout.md`, section 4).
