@@ -71,40 +71,54 @@ estimated wire loads, and the wires between blocks are estimated in `ip/gwabs.sp
 
 ## 3. Results
 
-The figures below come from the last CI run of `.ci/run` on 2026-12-23 (commit 0e1035e), in a
-fresh clone with an empty HOME. The pump core was extracted from its layout in that run and every other block was
-simulated as its schematic (signoff labels such runs "schematic", because not every block is
+The figures below come from the last CI run of `.ci/run` on 2026-12-24 (commit CICOMMIT), in a
+fresh clone with an empty HOME. The pump core, comparator, divider, level shifter and discharge
+switch were extracted from their layouts in that run, and the clock generator and the sequencer
+were simulated as schematics (signoff labels such runs "schematic", because not every block is
 drawn). Each figure is the worst over the corners and supplies that the row names, with the
 point where it occurred.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| vout_typical | 4.85 to 5.15 V | 5.007 V | tt, 1.5 V | met |
-| vout_mean | 4.85 to 5.15 V | 4.979 to 5.024 V | ss_cold, 1.35 V and tt, 1.65 V | met |
-| rise_time | at most 2.5 us | 2.144 us | ss_cold, 1.35 V | met |
-| trip_mismatch | within 100 mV | -34.0 mV | ss_cold, 30 samples | met |
-| ripple | at most 250 mV | 149 mV | ff_cold, 1.65 V | met |
+| vout_typical | 4.85 to 5.15 V | 5.005 V | tt, 1.5 V | met |
+| vout_mean | 4.85 to 5.15 V | 4.983 to 5.023 V | ss_cold, 1.35 V and ff_cold, 1.65 V | met |
+| rise_time | at most 2.5 us | 2.157 us | ss_cold, 1.35 V | met |
+| trip_mismatch | within 100 mV | -51.6 mV | ss_cold, 30 samples | met |
+| ripple | at most 250 mV | 151 mV | ff_cold, 1.65 V | met |
 | device_stress | at most 5.5 V | 5.10 V | ff_cold, 1.65 V | met |
 | exit | at most 0.2 V | 0.012 V | ss_cold, 1.35 V | met |
-| supply_current | at most 180 uA | 106 uA | tt, 1.5 V | met |
+| supply_current | at most 180 uA | 109 uA | tt, 1.5 V | met |
 | startup | at most 0.2 V | 0.013 V | ss_cold | met |
-| startup_gate | at most 0.1 V | 0.20 mV | ff_cold | met |
-| comparator_noise (estimate from .noise) | at most 1 mV | 0.55 mV | ss_hot | met |
+| startup_gate | at most 0.1 V | 0.13 mV | ff_cold | met |
+| comparator_noise (estimate from .noise) | at most 1 mV | 0.45 mV | ss_hot | met |
 | pump_current_clk | at least 25 uA | 37.03 uA | ss_cold | met |
-| low_supply (stretch) | at least 4.9 V | 4.981 V | tt, 1.2 V | met |
+| low_supply (stretch) | at least 4.9 V | 4.984 V | tt, 1.2 V | met |
 | model_agreement | within 10 % | -7.29 % | ss_hot | met |
 | bjt_loss (project's own, extracted core with the kit's bipolars) | at most 5 % | 24.5 % | ff_cold, VOUT 2.0 V | missed, in `signoff/pending` |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL and gate netlist, Icarus | met |
 | flow_setup, flow_hold, flow_route | at least 0 ns, at least 0 ns, 0 | 0.558 ns, 0.286 ns, 0 | slow, fast | met |
 
-The same run ended SIGNOFF PASS on `signoff/pump_core.toml`: DRC and LVS clean, 36,098 um2, and
-core_current at least 38.60 uA (ss_cold, extracted core, limit 20 uA). `signoff/gwabs.toml` ended
-SIGNOFF OPEN, with every locked row met, both planted faults caught, and only the project's own
-row bjt_loss missed, which stands in `signoff/pending` (`doc/notes/pump_junctions.md`). The project's own block
-rows (clock generator timing, gate decisions, skip entry, discharge hold) were met at every
-corner they name. The crossings of the ranges are in `doc/notes/crossings.md`, and every open
-item is in `signoff/pending`. The datasheet, `doc/datasheet.md`, gives every figure with its
-corner, the sequencer's timing, the typical curves and what was not run.
+The drawn blocks' own configurations ended SIGNOFF PASS in the same run, each with DRC and LVS
+clean and its own row met on the extracted block, as listed in the following table.
+
+| Configuration | Area | Own row | Worst | Limit |
+|---|---|---|---|---|
+| signoff/pump_core.toml | 36,098 um2 | core_current | 38.60 uA (ss_cold) | at least 20 uA |
+| signoff/divider.toml | 5,063 um2 | tap_error | 8.9 mV (ss_cold) | at most 25 mV |
+| signoff/comparator.toml | 497 um2 | offset, without mismatch | +0.28 mV (ss_hot) | within 1 mV |
+| signoff/level_shifter.toml | 378 um2 | flip_rails | 1.1 uV (ss_cold) | at most 0.1 V |
+| signoff/discharge.toml | 191 um2 | hold_drop | 12.8 mV (ss_cold) | at most 0.1 V |
+
+The pump core's two planted faults and the comparator's latch-wiring fault were caught.
+`signoff/gwabs.toml` ended SIGNOFF OPEN, with every locked row met, both planted faults caught,
+and only the project's own row bjt_loss missed, which stands in `signoff/pending`
+(`doc/notes/pump_junctions.md`). The project's own block rows (clock generator timing,
+comparator decision, gate decisions, skip entry, discharge hold) were met at every corner they
+name. The crossings of the ranges, run before the divider, comparator, level shifter and
+discharge switch were drawn, are in `doc/notes/crossings.md`, and every open item is in
+`signoff/pending`. The datasheet, `doc/datasheet.md`, gives every figure with its corner, the
+disabled current at every corner, the sequencer's timing, the typical curves, the layouts and
+what was not run.
 
 ## 4. Use
 

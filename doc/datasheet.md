@@ -75,38 +75,55 @@ ff_cold the opposite. Supply rows also run each corner at 1.35 and 1.65 V.
 
 ## 4. Electrical characteristics
 
-The figures below come from the clean-clone CI run of `.ci/run` of 2026-12-23 on eight CPUs (commit 0e1035e).
+The figures below come from the clean-clone CI run of `.ci/run` of 2026-12-24 on eight CPUs (commit CICOMMIT).
 Each is the worst over the corners and supplies that its row names, with the point where it
 occurs. The 10 uA sink and 20 pF load apply throughout, and no figure is trimmed. The supply,
-power-up and model rows simulate the extracted core with the other blocks as schematics, the
-trip and noise rows simulate the divider and comparator schematics, and the logic rows the RTL
-and the gate netlist in Icarus.
+power-up, trip, noise and block rows simulate the extracted blocks (the pump core, comparator,
+divider, level shifter and discharge switch drawn and extracted, the clock generator and the
+sequencer as schematics), the model rows the extracted core and the clock generator's
+schematic, and the logic rows the RTL and the gate netlist in Icarus.
 
 | Parameter | Row | Condition | Least | Greatest | Limit | Where (worst) |
 |---|---|---|---|---|---|---|
-| Mean VOUT, typical | vout_typical | tt, 1.5 V, 2.5 to 3.5 us after enable | 5.007 V | | 4.85 to 5.15 V | tt |
-| Mean VOUT | vout_mean | every corner, 1.35 and 1.65 V | 4.979 V | 5.024 V | 4.85 to 5.15 V | ss_cold 1.35 V, tt 1.65 V |
-| Rise time, enable to 4.9 V | rise_time | every corner, 1.35 and 1.65 V | 0.865 us | 2.144 us | at most 2.5 us | ss_cold 1.35 V |
-| Ripple, peak to peak | ripple | every corner, 1.65 V | 116 mV | 149 mV | at most 250 mV | ff_cold |
+| Mean VOUT, typical | vout_typical | tt, 1.5 V, 2.5 to 3.5 us after enable | 5.005 V | | 4.85 to 5.15 V | tt |
+| Mean VOUT | vout_mean | every corner, 1.35 and 1.65 V | 4.983 V | 5.023 V | 4.85 to 5.15 V | ss_cold 1.35 V, ff_cold 1.65 V |
+| Rise time, enable to 4.9 V | rise_time | every corner, 1.35 and 1.65 V | 0.820 us | 2.157 us | at most 2.5 us | ss_cold 1.35 V |
+| Ripple, peak to peak | ripple | every corner, 1.65 V | 110 mV | 151 mV | at most 250 mV | ff_cold |
 | Largest 5 V device voltage | device_stress | rise, regulation and exit | 5.02 V | 5.10 V | at most 5.5 V | ff_cold 1.65 V |
 | VOUT - VDD, 2 us after disable | exit | every corner, 1.35 and 1.65 V | 0.005 V | 0.012 V | at most 0.2 V | ss_cold 1.35 V |
-| VDD current in regulation | supply_current | tt, 1.5 V | 106 uA | | at most 180 uA | tt |
+| VDD current in regulation | supply_current | tt, 1.5 V | 109 uA | | at most 180 uA | tt |
 | VOUT - VDD after power-up, EN low | startup | every corner | 0.005 V | 0.013 V | at most 0.2 V | ss_cold |
-| Discharge gate after VDD settles | startup_gate | every corner, power-up | 0.06 mV | 0.20 mV | at most 0.1 V | ff_cold |
-| Trip shift over 30 mismatch samples | trip_mismatch | ss_cold, divider and comparator | -34.0 mV | 29.9 mV | within 100 mV | ss_cold |
-| Comparator noise sigma at its input (estimate from .noise) | comparator_noise | every corner | 0.42 mV | 0.55 mV | at most 1 mV | ss_hot |
+| Discharge gate after VDD settles | startup_gate | every corner, power-up | 0.05 mV | 0.13 mV | at most 0.1 V | ff_cold |
+| Trip shift over 30 mismatch samples | trip_mismatch | ss_cold, divider and comparator | -51.6 mV | 34.6 mV | within 100 mV | ss_cold |
+| Comparator noise sigma at its input (estimate from .noise) | comparator_noise | every corner | 0.34 mV | 0.45 mV | at most 1 mV | ss_hot |
 | Model against the extracted core at 5.0 V | model_agreement | every corner | -7.29 % | +1.48 % | within 10 % | ss_hot |
 | Core current into 5.0 V, clock generator driving | pump_current_clk | ss_cold | 37.03 uA | | at least 25 uA | ss_cold |
-| VOUT peak from 1.2 V (stretch) | low_supply | tt, 1.2 V | 4.981 V | | at least 4.9 V | tt |
-| Forward bias of an n+ pump-node junction into its p-well (record) | none | supply runs, nplus_fwd_v | 0.87 V | 1.23 V | none | ff_cold 1.65 V, rise |
-| Forward bias of a p+ pump-node junction into its n-well (record) | none | supply runs, pplus_fwd_v | 0.99 V | 1.18 V | none | ff_cold 1.65 V, rise |
+| VOUT peak from 1.2 V (stretch) | low_supply | tt, 1.2 V | 4.984 V | | at least 4.9 V | tt |
+| Forward bias of an n+ pump-node junction into its p-well (record) | none | supply runs, nplus_fwd_v | 0.88 V | 1.21 V | none | ff_cold 1.65 V, rise |
+| Forward bias of a p+ pump-node junction into its n-well (record) | none | supply runs, pplus_fwd_v | 0.99 V | 1.17 V | none | ff_cold 1.65 V, rise |
 
 The project's own block rows were met at every corner they name: no runt phase (clk_runts),
 non-overlap 1.08 to 1.64 ns (clk_nonoverlap, clk_nonoverlap_max), shortest precharge pulse
-7.34 ns (clk_precharge), comparator decision for 1 mV within 1.57 ns (comparator_decision), no
+7.33 ns (clk_precharge), comparator decision for 1 mV within 2.09 ns (comparator_decision), no
 wrong gate decision (gate_decisions), a skip-entry step of -5.4 mV at ff_cold (skip_step) and a
 discharge hold drop of 13 mV at ss_cold (hold_drop). The sequencer's bench found 0 failures
 (logic_bench) and its reset test 0 unknown outputs (logic_reset).
+
+The IP's own VDD current while disabled is given in the following table at every corner and
+supply of the supply rows, with CLK running. It is the mean VDD current over the last
+microsecond of the 2 us exit window (the supply figure idisabled_ua), less the 10 uA sink that
+the discharge switch then carries from VDD. It holds the divider's current (about 0.7 uA with
+VOUT at VDD) and the clocking of the clock generator, comparator and sequencer, which go on
+while EN is low. It has no row.
+
+| Corner | VDD 1.35 V | VDD 1.5 V | VDD 1.65 V |
+|---|---|---|---|
+| tt | 19.3 uA | 21.9 uA | 24.5 uA |
+| ss_cold | 17.5 uA | | 21.7 uA |
+| ss_hot | 18.1 uA | | 23.0 uA |
+| ff_cold | 20.4 uA | | 26.2 uA |
+
+At tt and 1.2 V (the stretch row's run) it is 17.0 uA.
 
 The pump core's own configuration, `signoff/pump_core.toml`, gives the figures in the following
 table from the same CI run, on the extracted core alone.
@@ -122,13 +139,15 @@ DRC and LVS were clean. The plate parasitics come from the extraction recorded i
 `doc/notes/pump_core_layout.md`.
 
 The records in the following table come from the model and from longer runs outside CI (`make
-records`, `doc/records/`).
+records`, `doc/records/`). The load regulation and yield records were last run before the
+divider and comparator were drawn, with their schematics.
 
 | Record | Result | Source |
 |---|---|---|
 | Load regulation, 0 to 30 uA, 1.35 and 1.65 V, every corner | mean VOUT 5.00 to 5.08 V; the model's rise misses 2.5 us only at ss_cold, 1.35 V and 30 uA | model (`doc/records/load_regulation.md`) |
 | Rise under pump mismatch, 10 samples, 1.35 V | 2.150 to 2.177 us at ss_cold, 1.769 to 1.780 us at ss_hot | model spread scaled to the supply run (`doc/records/yield.md`) |
 | Mean VOUT under the trip spread, 30 samples, every corner | 4.982 to 5.094 V, none outside 4.85 to 5.15 V | trip runs and model (`doc/records/yield.md`) |
+| Whole supply under mismatch, 5 fixed-seed samples, ss_cold, 1.35 V | rise 2.112 to 2.158 us, mean VOUT 4.977 to 5.030 V, ripple 42 to 56 mV, inside the rise, mean VOUT and ripple limits | extracted blocks (`make records` of 2026-12-24, `doc/records/supply_mismatch.md`) |
 
 ## 5. Sequencer timing
 

@@ -96,3 +96,26 @@ of user and system time (178.7 CPU-minutes). It ended SIGNOFF PASS on
 bjt_loss open. Its spec check took 1,608 s of wall time. The wall time
 is 0.6 minutes over the 30-minute aim, and the CPU time is inside the
 180 CPU-minutes. It was not run on two CPUs.
+
+## 4. Every block around the regulation and exit paths drawn
+
+The divider, comparator, level shifter and discharge switch were then drawn, each with its own
+configuration, and `signoff/gwabs.toml` simulates their extracted netlists. The four new
+configurations are short: in a clean-clone CI run they took 4 to 47 s of wall time each, and
+the comparator's (with its planted fault at four corners) 86 CPU-seconds.
+
+The first clean-clone CI run with them (commit 878377f, 2026-12-24, eight CPUs, empty HOME,
+`/usr/bin/time`) ran every configuration with signoff's default of eight simulations at once.
+It exited 0 and took 31.5 minutes of wall time and 11,389 s of user and system time
+(189.8 CPU-minutes), over the 180 CPU-minutes aim. Its spec check of `signoff/gwabs.toml` took
+1,628 s. The ten supply runs took 644 to 952 s of ngspice analysis each, 8,368 s in all,
+against 735 to 836 s each in the run of section 3. One extracted supply run at ss_cold and
+1.35 V took 741 s with about seven other simulations on the machine, and 952 s in that CI run,
+so eight supply runs at once cost each about a quarter more CPU time than fewer.
+
+The supply runs start first. With eight at once, the ninth started at 787 s and the tenth (the
+stretch row's, queued after the thirty trip samples) at 980 s, and that one ended the spec
+check at 1,628 s. With six at once the first six end at about the time the ninth started
+above, the last four run beside the trip samples and the short benches, and the check is
+expected to end at about the same time with less contention. `make signoff` therefore passes
+`-j 6` (or the CPU count, where it is smaller) to every configuration.
