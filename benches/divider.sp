@@ -1,5 +1,4 @@
-* divider - TAP against VOUT/5 through the VOUT rise, comparator on TAP
-
+* GWABS divider bench: TAP against VOUT/5 through the VOUT rise, comparator on TAP
 * ----------------------------------------------------------------------------
 * divider.sp - divider tap error through a VOUT ramp
 * ----------------------------------------------------------------------------

@@ -1,5 +1,4 @@
-* offset - comparator input offset without mismatch, bisected with alterparam
-
+* GWABS comparator offset bench: input offset without mismatch, bisected with alterparam
 * ----------------------------------------------------------------------------
 * offset.sp - comparator offset bench
 * ----------------------------------------------------------------------------
