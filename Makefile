@@ -67,7 +67,7 @@ build/extracted/pump_core.spice: ip/pump_stage.spice
 # ----------------------------------------------------------------------------
 # Save list of every 5 V device terminal, for the stress figure
 # ----------------------------------------------------------------------------
-# drawn blocks that hold 5 V devices
+# drawn blocks whose extracted netlists the save list walks
 HV_DRAWN := pump_core comparator divider level_shifter discharge
 
 build/benches/hv_saves.spice: $(wildcard ip/*.spice) benches/supply.sp build/rtl/sequencer.spice gwabs/measure.py $(HV_DRAWN:%=build/extracted/%.spice)

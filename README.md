@@ -71,7 +71,7 @@ estimated wire loads, and the wires between blocks are estimated in `ip/gwabs.sp
 
 ## 3. Results
 
-The figures below come from the last CI run of `.ci/run` on 2026-12-24 (commit CICOMMIT), in a
+The figures below come from the last CI run of `.ci/run` on 2026-12-24 (commit cdd7aca), in a
 fresh clone with an empty HOME. The pump core, comparator, divider, level shifter and discharge
 switch were extracted from their layouts in that run, and the clock generator and the sequencer
 were simulated as schematics (signoff labels such runs "schematic", because not every block is
@@ -146,8 +146,9 @@ OpenROAD with the flow scripts in `$FLOW_HOME`, and Python 3. The Python package
 gdstk) are pinned in `requirements.txt`, and `make`, `make sim` and `make test` install them. `make plots` installs the
 pinned matplotlib of `doc/requirements.txt`. The kit is found through `$PDK_ROOT`.
 
-The last whole CI run took 30.6 minutes on eight CPUs and 179 CPU-minutes in all. The ten supply
-runs are most of it (`doc/notes/supply_run_time.md`).
+The last whole CI run took 34.7 minutes on eight CPUs and 183 CPU-minutes in all, over the
+aims of 33.7 minutes and 180 CPU-minutes. The ten supply runs are most of it
+(`doc/notes/supply_run_time.md`).
 
 ## 5. Repository
 

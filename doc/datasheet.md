@@ -75,7 +75,7 @@ ff_cold the opposite. Supply rows also run each corner at 1.35 and 1.65 V.
 
 ## 4. Electrical characteristics
 
-The figures below come from the clean-clone CI run of `.ci/run` of 2026-12-24 on eight CPUs (commit CICOMMIT).
+The figures below come from the clean-clone CI run of `.ci/run` of 2026-12-24 on eight CPUs (commit cdd7aca).
 Each is the worst over the corners and supplies that its row names, with the point where it
 occurs. The 10 uA sink and 20 pF load apply throughout, and no figure is trimmed. The supply,
 power-up, trip, noise and block rows simulate the extracted blocks (the pump core, comparator,
@@ -198,23 +198,24 @@ The curves are written by `tools/plots.py` (`make plots`) from the runs named un
 ![Rise](rise.png)
 
 Figure 1. VOUT from enable at each corner's supply (tt 1.5 V, ss_cold and ss_hot 1.35 V,
-ff_cold 1.65 V). Supply runs of the clean-clone CI run of 2026-12-23 on eight CPUs, extracted core.
+ff_cold 1.65 V). Supply runs of the clean-clone CI run of 2026-12-24 on eight CPUs (commit cdd7aca), extracted blocks.
 
 ![Ripple](ripple.png)
 
-Figure 2. VOUT in the regulation window at ff_cold and 1.65 V. Supply run of the clean-clone CI run of 2026-12-23 on eight CPUs,
-extracted core.
+Figure 2. VOUT in the regulation window at ff_cold and 1.65 V. Supply run of the clean-clone CI run of 2026-12-24 on eight CPUs (commit cdd7aca),
+extracted blocks.
 
 ![Core current](core_current.png)
 
 Figure 3. Pump core current into a held VOUT, driven by the clock generator, at ss_cold and
 ff_cold: the extracted core's points (the model bench's fit points and its 5.0 V point) and the
-model's line. Model bench runs of the clean-clone CI run of 2026-12-23 on eight CPUs.
+model's line. Model bench runs of the clean-clone CI run of 2026-12-24 on eight CPUs (commit cdd7aca).
 
 ![Trip spread](trip_spread.png)
 
 Figure 4. Trip point shift referred to VOUT over the 30 fixed-seed mismatch samples of the
-divider and comparator at ss_cold. Trip runs of the clean-clone CI run of 2026-12-23 on eight CPUs, schematic.
+divider and comparator at ss_cold (sigma 19.7 mV). Trip runs of the clean-clone CI run of 2026-12-24 on eight CPUs (commit cdd7aca), extracted
+divider and comparator.
 
 ![Load regulation](load_regulation.png)
 

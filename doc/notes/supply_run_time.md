@@ -119,3 +119,25 @@ check at 1,628 s. With six at once the first six end at about the time the ninth
 above, the last four run beside the trip samples and the short benches, and the check is
 expected to end at about the same time with less contention. `make signoff` therefore passes
 `-j 6` (or the CPU count, where it is smaller) to every configuration.
+
+The clean-clone CI run of commit cdd7aca (2026-12-24, eight CPUs, empty HOME,
+`/usr/bin/time`), with `-j 6`, exited 0 with the same figures in every row. It took 34.7
+minutes of wall time and 11,003 s of user and system time (183.4 CPU-minutes). The supply runs
+took 727 to 807 s of ngspice analysis each, 7,717 s in all, 651 s less than with eight at once.
+The spec check of `signoff/gwabs.toml` took 1,784 s, 156 s more than with eight at once: the
+first six supply runs ended at about 775 s, and the stretch row's run, queued after the thirty
+trip samples, still started only at 974 s and ended the check. The results of both runs are
+given below.
+
+| Run | Simulations at once | Wall (min) | CPU, user and system (min) | Supply runs, ngspice analysis (s) |
+|---|---|---|---|---|
+| 878377f, 2026-12-24 | 8 | 31.5 | 189.8 | 644 to 952, 8,368 in all |
+| cdd7aca, 2026-12-24 | 6 | 34.7 | 183.4 | 727 to 807, 7,717 in all |
+
+Neither meets both aims: 30.6 minutes plus a tenth (33.7 minutes) and 180 CPU-minutes. The
+second run is kept, because its CPU time sets the time a two-CPU machine needs (about 92
+minutes of simulation, inside CI's 120 minutes). Most of what is left beyond the supply runs
+is the power-up bench (four runs of 135 to 185 s, the whole supply for 3.6 us with CLK running
+and EN low), the thirty trip samples (about 22 s each) and the model bench (about 120 s a
+corner). Stopping the clock while the supply is disabled would shorten the power-up runs and
+the supply runs' exit window. Neither run was repeated on two CPUs.
