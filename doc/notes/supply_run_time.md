@@ -139,5 +139,5 @@ second run is kept, because its CPU time sets the time a two-CPU machine needs (
 minutes of simulation, inside CI's 120 minutes). Most of what is left beyond the supply runs
 is the power-up bench (four runs of 135 to 185 s, the whole supply for 3.6 us with CLK running
 and EN low), the thirty trip samples (about 22 s each) and the model bench (about 120 s a
-corner). Stopping the clock while the supply is disabled would shorten the power-up runs and
-the supply runs' exit window. Neither run was repeated on two CPUs.
+corner). Stopping the clock while the supply is disabled would let the power-up runs, which have
+no step cap, take long steps while EN is low. Neither run was repeated on two CPUs.
