@@ -287,7 +287,8 @@ read beyond its run.
   by the `bipolar` bench with the clock generator driving, take 15.8 % (ss_cold) to 24.5 % (ff_cold) of the core current at
   VOUT 2.0 V and at most about 2 % at 5.0 V (`doc/notes/bipolar.md`). The row bjt_loss (at most
   5 %) is not met and stands in `signoff/pending`. `make bipolar` ran the whole supply at ss_cold
-  and 1.35 V with them: the rise took 2.445 us against 2.144 us without, inside the 2.5 us limit,
+  and 1.35 V with them, before the divider, comparator, level shifter and discharge switch were
+  drawn: the rise took 2.445 us against 2.144 us without, inside the 2.5 us limit,
   and the exit error was 0.013 V in both. The p+ junctions stand up to 1.13 V forward of their
   n-well in the rise and up to 0.92 V on exit (stage bench, `doc/notes/stage_wells.md`), and the
   supply runs record both junction kinds per phase. The lateral PNP into the p-well is in no kit
