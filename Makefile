@@ -67,14 +67,12 @@ build/extracted/pump_core.spice: ip/pump_stage.spice
 # ----------------------------------------------------------------------------
 # Save list of every 5 V device terminal, for the stress figure
 # ----------------------------------------------------------------------------
-# drawn blocks whose extracted netlists the save list walks
-HV_DRAWN := pump_core comparator divider level_shifter discharge
-
-build/benches/hv_saves.spice: $(wildcard ip/*.spice) benches/supply.sp build/rtl/sequencer.spice gwabs/measure.py $(HV_DRAWN:%=build/extracted/%.spice)
+# The save list walks the netlists extracted from every drawn block
+build/benches/hv_saves.spice: $(wildcard ip/*.spice) benches/supply.sp build/rtl/sequencer.spice gwabs/measure.py $(DRAWN:%=build/extracted/%.spice)
 	mkdir -p build/benches
 	grep -v hv_saves benches/supply.sp > build/benches/supply_top.sp
 	$(PYTHON) -m gwabs.measure saves build/benches/supply_top.sp \
-	    $(HV_DRAWN:%=--drawn build/extracted/%.spice) > $@.tmp
+	    $(DRAWN:%=--drawn build/extracted/%.spice) > $@.tmp
 	mv $@.tmp $@
 
 # ----------------------------------------------------------------------------
