@@ -5,7 +5,6 @@
 # -r layout/plot.py. Several inputs are placed side by side, bottom-aligned, in
 # the order given.
 import os
-import tempfile
 
 import pya
 
@@ -14,9 +13,10 @@ GAP    = 10.0     # um between blocks
 SHOWN  = ["64/18", "64/20", "65/20", "65/44", "66/20", "68/20", "69/20", "70/20",
           "71/20", "89/44", "75/20"]
 
+view = pya.LayoutView()
 paths = input.split(",")
 if len(paths) == 1:
-    target = paths[0]
+    view.load_layout(paths[0])
 else:
     # one top cell holding each block beside the last
     merged = pya.Layout()
@@ -33,11 +33,7 @@ else:
         shift = pya.DTrans(x - box.left, -box.bottom)
         top.insert(pya.DCellInstArray(cell.cell_index(), shift))
         x += box.width() + GAP
-    target = os.path.join(tempfile.mkdtemp(), "blocks.gds")
-    merged.write(target)
-
-view = pya.LayoutView()
-view.load_layout(target)
+    view.show_layout(merged, False)
 properties = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout",
                           "tech", "sky130A.lyp")
 view.load_layer_props(properties)
@@ -52,5 +48,3 @@ view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.save_image(output, WIDTH, HEIGHT)
-if len(paths) > 1:
-    os.remove(target)
