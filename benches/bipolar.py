@@ -13,6 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from gwabs import bipolar, measure  # noqa: E402
+from gwabs.netlist import NetlistError, spice_number  # noqa: E402
 from gwabs.ngspice import RunError, bench_setting, run_deck  # noqa: E402
 from gwabs.raw import RawFileError, read_raw  # noqa: E402
 
@@ -139,7 +140,7 @@ def supply_edges():
                            re.MULTILINE | re.IGNORECASE)
         if len(found) != 1:
             raise RunError(f"{SUPPLY_DECK}: {len(found)} .param {name} lines")
-        edges.append(measure.spice_number(found[0]))
+        edges.append(spice_number(found[0]))
     return tuple(edges)
 
 
@@ -200,7 +201,7 @@ def main(argv=None):
             run_core()
             return 0
         return run_supply()
-    except (RunError, bipolar.BipolarError, measure.MeasureError, measure.NotReached,
+    except (RunError, NetlistError, measure.MeasureError, measure.NotReached,
             RawFileError, OSError, KeyError) as error:
         print(f"bipolar: {error}", file=sys.stderr)
         return 1

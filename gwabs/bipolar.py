@@ -7,6 +7,8 @@ import math
 import re
 import sys
 
+from gwabs.netlist import NetlistError, logical_lines, parameters, spice_number, split_words
+
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NPN  = "sky130_fd_pr__npn_05v5_W1p00L1p00"
@@ -18,10 +20,9 @@ PNP_AREA = 3.40 * 3.40
 
 GROUND_PORTS = ("vss", "gnd")
 GROUND_NETS  = GROUND_PORTS + ("0",)
-NUMBER       = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?", re.IGNORECASE)
 
 
-class BipolarError(ValueError):
+class BipolarError(NetlistError):
     """A netlist whose bipolars cannot be placed."""
 
 
@@ -44,44 +45,28 @@ class Fet:
 
 
 # ============================================================================
-# Netlist lines
+# Element lines
 # ============================================================================
 
-def logical_lines(lines):
-    """Return (first, last, text) of each line with its continuations joined."""
-    joined = []
-    for index, raw in enumerate(lines):
-        line = re.split(r"\s[$;]|^[$;]", raw)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise BipolarError(f"line {index + 1}: continuation with nothing before it")
-            first, _, text = joined[-1]
-            joined[-1] = (first, index, text + " " + line[1:].strip())
-            continue
-        joined.append((index, index, line))
-    return joined
-
-
 def plain_number(text, what):
-    """Parse an unscaled number; a suffix or garbage is an error."""
-    if not NUMBER.fullmatch(text):
-        raise BipolarError(f"{what} is not a plain number: {text!r}")
-    value = float(text)
-    if not math.isfinite(value) or value < 0:
+    """Parse an unscaled, non-negative number; a suffix or garbage is an error."""
+    try:
+        value = spice_number(text, scaled=False)
+    except NetlistError:
+        raise BipolarError(f"{what} is not a plain number: {text!r}") from None
+    if value < 0:
         raise BipolarError(f"{what} is {text}")
     return value
 
 
 def parse_fet(text):
     """Return the Fet of one g5v0d10v5 element line."""
-    words = re.sub(r"\s*=\s*", "=", text).split()
+    words = split_words(text)
     name = words[0]
     if not name.lower().startswith("x"):
         raise BipolarError(f"{name}: a g5v0d10v5 device must be a subcircuit instance")
     plain = [word for word in words[1:] if "=" not in word]
-    values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+    values = parameters(words[1:])
     if len(plain) != 5 or plain[-1].lower() not in (NFET, PFET):
         raise BipolarError(f"{name}: cannot read d g s b and model from {text!r}")
     for key in ("ad", "as"):
@@ -174,7 +159,12 @@ def add_bipolars(text, cell=None):
     fets_found = 0
     subcircuit = None
 
-    for first, last, line in logical_lines(lines):
+    try:
+        statements = logical_lines(lines)
+    except NetlistError as error:
+        raise BipolarError(str(error)) from None
+
+    for first, last, line in statements:
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

@@ -5,22 +5,17 @@
 import argparse
 import math
 import os
-import re
 import sys
 
 import numpy as np
 
+from gwabs.netlist import (KIT_DEVICE_PREFIX, TERMINALS, NetlistError, find_devices,
+                           read_netlist, replace_subcircuits, spice_number)
 from gwabs.raw import RawFileError, read_raw
 
 # netlist walk
-STRESS_MODELS     = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
-KIT_LOGIC_PREFIX  = "sky130_fd_sc_hd__"
-KIT_DEVICE_PREFIX = "sky130_fd_pr__"
-GROUND            = ("0", "gnd")
-TERMINALS         = ("d", "g", "s", "b")
 TERMINAL_NAMES    = {"d": "drain", "g": "gate", "s": "source", "b": "bulk"}
 STRESS_PAIRS      = (("g", "s"), ("g", "d"), ("g", "b"), ("d", "s"))
-MAX_DEPTH         = 64
 
 # time limits
 EDGE_TOLERANCE    = 0.1e-6     # EN edge against the nominal time
@@ -42,9 +37,6 @@ JUNCTIONS = {
 PHASES            = ("start", "rise", "regulation", "exit")
 JUNCTION_FIGURES  = ("run", "rise", "regulation", "exit")
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-
 
 class MeasureError(Exception):
     """A figure that cannot be measured."""
@@ -57,15 +49,6 @@ class NotReached(MeasureError):
 # ============================================================================
 # Numbers
 # ============================================================================
-
-def spice_number(text):
-    """Parse a SPICE number with an optional scale suffix (0.2u, 3.8e-6)."""
-    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*\s*",
-                         text.lower())
-    if not match:
-        raise ValueError(f"not a number: {text!r}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
 
 def finite(value, what):
     """Return value, or raise when it is NaN or infinite."""
@@ -159,185 +142,6 @@ def maximum(values):
 # ============================================================================
 # Netlist
 # ============================================================================
-
-class Subcircuit:
-    """One .subckt: ports and its element lines."""
-
-    def __init__(self, name, ports):
-        self.name = name
-        self.ports = ports
-        self.elements = []
-
-
-class Netlist:
-    """Subcircuits, top-level elements and global nodes of a deck."""
-
-    def __init__(self):
-        self.subcircuits = {}
-        self.top = []
-        self.globals = set()
-
-
-class Device:
-    """One g5v0d10v5 device with the hierarchical nodes of d, g, s and b."""
-
-    def __init__(self, name, model, nodes):
-        self.name = name
-        self.model = model
-        self.nodes = nodes
-
-    def __repr__(self):
-        return f"Device({self.name}, {self.model}, {self.nodes})"
-
-
-def logical_lines(path, title=False):
-    """Return the lines of a SPICE file with continuations joined and comments gone."""
-    lines = []
-    with open(path) as handle:
-        if title:
-            handle.readline()
-        for raw in handle:
-            line = raw.rstrip("\n")
-            stripped = line.strip()
-            if not stripped or stripped.startswith("*"):
-                continue
-            line = re.split(r"\s[$;]|^[$;]", line)[0].rstrip()
-            if stripped.startswith("+"):
-                if lines:
-                    lines[-1] += " " + line.strip()[1:]
-                continue
-            lines.append(line.strip())
-    return lines
-
-
-def resolve_include(name, including, root):
-    """Find an .include file next to the including file, then under root."""
-    name = name.strip().strip("\"'")
-    name = os.path.expanduser(os.path.expandvars(name))
-    if os.path.isabs(name):
-        candidates = [name]
-    else:
-        candidates = [os.path.join(os.path.dirname(including), name),
-                      os.path.join(root, name)]
-    for candidate in candidates:
-        if os.path.isfile(candidate):
-            return candidate
-    raise MeasureError(f"{including}: cannot find .include {name}")
-
-
-def read_netlist(path, root=".", title=True):
-    """Read a deck and its .include files into a Netlist."""
-    netlist = Netlist()
-    seen = set()
-
-    def read(file_path, current, depth):
-        if depth > MAX_DEPTH:
-            raise MeasureError(f"{file_path}: .include nesting deeper than {MAX_DEPTH}")
-        # The first line of the deck itself is its title, never an element.
-        control = False
-        for line in logical_lines(file_path, title=title and depth == 0):
-            words = line.split()
-            keyword = words[0].lower()
-            if control:
-                control = keyword != ".endc"
-                continue
-            if keyword == ".control":
-                control = True
-            elif keyword in (".include", ".inc"):
-                if len(words) < 2:
-                    raise MeasureError(f"{file_path}: .include without a file")
-                target = resolve_include(line.split(None, 1)[1], file_path, root)
-                key = os.path.realpath(target)
-                if key in seen:
-                    continue
-                seen.add(key)
-                current = read(target, current, depth + 1)
-            elif keyword == ".subckt":
-                ports = []
-                for word in words[2:]:
-                    if "=" in word or word.lower() == "params:":
-                        break
-                    ports.append(word.lower())
-                current = Subcircuit(words[1].lower(), ports)
-                netlist.subcircuits[current.name] = current
-            elif keyword == ".ends":
-                current = None
-            elif keyword == ".global":
-                netlist.globals.update(word.lower() for word in words[1:])
-            elif keyword == ".end":
-                break
-            elif keyword[0] in "xm":
-                element = re.sub(r"\s*=\s*", "=", line).lower().split()
-                (current.elements if current else netlist.top).append(element)
-        return current
-
-    read(path, None, 0)
-    return netlist
-
-
-def replace_subcircuits(netlist, path, root="."):
-    """Replace the deck's subcircuits by those a drawn block's netlist defines."""
-    drawn = read_netlist(path, root=root, title=False)
-    if not drawn.subcircuits:
-        raise MeasureError(f"{path}: defines no subcircuit")
-    for name, subcircuit in drawn.subcircuits.items():
-        if name not in netlist.subcircuits:
-            raise MeasureError(f"{path}: subcircuit {name} is not defined by the deck")
-        netlist.subcircuits[name] = subcircuit
-    return netlist
-
-
-def split_instance(element):
-    """Return (nodes, subcircuit or model name) of an X or M element."""
-    words = [word for word in element[1:] if "=" not in word and word != "params:"]
-    if len(words) < 2:
-        raise MeasureError(f"element {element[0]} has no nodes")
-    return words[:-1], words[-1]
-
-
-def find_devices(netlist):
-    """Return every g5v0d10v5 device reached from the top-level instances."""
-    devices = []
-
-    def node_name(node, prefix, ports):
-        if node in GROUND:
-            return "0"
-        if node in ports:
-            return ports[node]
-        if node in netlist.globals:
-            return node
-        return prefix + node
-
-    def walk(elements, prefix, ports, depth):
-        if depth > MAX_DEPTH:
-            raise MeasureError(f"{prefix}: subcircuit nesting deeper than {MAX_DEPTH}")
-        for element in elements:
-            name = prefix + element[0]
-            nodes, model = split_instance(element)
-            nodes = [node_name(node, prefix, ports) for node in nodes]
-            if model in STRESS_MODELS:
-                if len(nodes) != 4:
-                    raise MeasureError(f"{name}: {model} needs 4 nodes, has {len(nodes)}")
-                devices.append(Device(name, model, dict(zip(TERMINALS, nodes))))
-                continue
-            if element[0].startswith("m") or model.startswith(KIT_DEVICE_PREFIX):
-                continue
-            if model not in netlist.subcircuits:
-                # Kit logic cells hold 1.8 V devices only, so a deck that
-                # leaves them to the kit's own netlist loses no 5 V device.
-                if model.startswith(KIT_LOGIC_PREFIX):
-                    continue
-                raise MeasureError(f"{name}: subcircuit {model} is not defined")
-            subcircuit = netlist.subcircuits[model]
-            if len(nodes) != len(subcircuit.ports):
-                raise MeasureError(f"{name}: {model} has {len(subcircuit.ports)} ports, "
-                                   f"instance connects {len(nodes)}")
-            walk(subcircuit.elements, name + ".", dict(zip(subcircuit.ports, nodes)),
-                 depth + 1)
-
-    walk(netlist.top, "", {}, 0)
-    return devices
-
 
 def save_lines(devices):
     """Return the .save lines for every non-ground terminal node of devices."""
@@ -634,7 +438,7 @@ def run_supply(arguments):
 
     try:
         devices = find_devices(read_netlist(deck_path, root=arguments.root))
-    except (OSError, MeasureError) as error:
+    except (OSError, NetlistError) as error:
         devices = []
         netlist_error = MeasureError(f"netlist: {error}")
     else:
@@ -668,7 +472,7 @@ def run_saves(arguments):
         for path in arguments.drawn:
             replace_subcircuits(netlist, path, root=arguments.root)
         devices = find_devices(netlist)
-    except (OSError, MeasureError) as error:
+    except (OSError, NetlistError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
     if not devices:

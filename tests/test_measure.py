@@ -11,6 +11,7 @@ import pytest
 
 from gwabs import measure
 from gwabs.measure import MeasureError, NotReached
+from gwabs.netlist import Device, NetlistError
 from gwabs.raw import write_raw
 
 ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -279,10 +280,10 @@ def test_include_from_project_root_and_globals(tmp_path):
 
 def test_undefined_subcircuit_and_missing_include_fail(tmp_path):
     deck = write_netlist(tmp_path, DECK.replace("vout vdd core", "vout vdd nocore"))
-    with pytest.raises(MeasureError, match="nocore"):
+    with pytest.raises(NetlistError, match="nocore"):
         measure.find_devices(measure.read_netlist(deck))
     deck = write_netlist(tmp_path, DECK.replace("cells.spice", "absent.spice"))
-    with pytest.raises(MeasureError, match="absent.spice"):
+    with pytest.raises(NetlistError, match="absent.spice"):
         measure.read_netlist(deck)
 
 
@@ -306,10 +307,10 @@ def test_drawn_subcircuit_replaces_the_schematic(tmp_path):
 def test_drawn_netlist_with_unknown_or_no_subcircuit_fails(tmp_path):
     deck = write_netlist(tmp_path)
     (tmp_path / "drawn.spice").write_text(DRAWN.replace("core", "nocore"))
-    with pytest.raises(MeasureError, match="nocore"):
+    with pytest.raises(NetlistError, match="nocore"):
         measure.replace_subcircuits(measure.read_netlist(deck), tmp_path / "drawn.spice")
     (tmp_path / "empty.spice").write_text("* nothing drawn\n")
-    with pytest.raises(MeasureError, match="no subcircuit"):
+    with pytest.raises(NetlistError, match="no subcircuit"):
         measure.replace_subcircuits(measure.read_netlist(deck), tmp_path / "empty.spice")
     with pytest.raises(OSError):
         measure.replace_subcircuits(measure.read_netlist(deck), tmp_path / "absent.spice")
@@ -323,9 +324,9 @@ def stress_vectors(time, voltages):
 
 
 def two_devices():
-    first = measure.Device("xa.xm1", "sky130_fd_pr__nfet_g5v0d10v5",
+    first = Device("xa.xm1", "sky130_fd_pr__nfet_g5v0d10v5",
                            {"d": "a_d", "g": "a_g", "s": "a_s", "b": "0"})
-    second = measure.Device("xb.xm1", "sky130_fd_pr__pfet_g5v0d10v5",
+    second = Device("xb.xm1", "sky130_fd_pr__pfet_g5v0d10v5",
                             {"d": "b_d", "g": "b_g", "s": "b_s", "b": "b_b"})
     return first, second
 
@@ -382,7 +383,7 @@ PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 
 
 def well_device(name, drain, source, body, model=NFET):
-    return measure.Device(name, model, {"d": drain, "g": name + "_g", "s": source, "b": body})
+    return Device(name, model, {"d": drain, "g": name + "_g", "s": source, "b": body})
 
 
 def junction_vectors(time, waveforms):
