@@ -26,11 +26,11 @@ def case(name):
         return f.read()
 
 
-def added(text, cell=None):
-    """Return the (pins, model) of every instance that add_bipolars put in."""
+def added(text, cell=None, form="kept", kind="XQ"):
+    """Return the (pins, model or value) of every X or V element that add_bipolars put in."""
     before = set(text.splitlines())
-    lines = [line for line in bipolar.add_bipolars(text, cell).splitlines()
-             if line not in before and not line.startswith("*")]
+    lines = [line for line in bipolar.add_bipolars(text, cell, form).splitlines()
+             if line not in before and line.startswith(kind)]
     return [(tuple(line.split()[1:-1]), line.split()[-1]) for line in lines]
 
 
@@ -48,16 +48,17 @@ def load_bench():
 def test_two_devices_known_pins():
     assert added(case("bipolar_two_devices.spice")) == [
         (("VOUT", "VIN", "a", "VSS"), NPN),
-        (("VSS", "VOUT", "a"), PNP),
+        (("QSUB_VOUT", "VOUT", "a"), PNP),
     ]
+    assert added(case("bipolar_two_devices.spice"), kind="VQ") == [(("QSUB_VOUT", "VSS"), "0")]
 
 
 def test_areas_give_one_and_three_emitters():
     instances = added(case("bipolar_areas.spice"))
     assert instances.count((("VOUT", "VIN", "a", "VSS"), NPN)) == 3
     assert instances.count((("VOUT", "VIN", "g2", "VSS"), NPN)) == 1
-    assert instances.count((("VSS", "VOUT", "a"), PNP)) == 3
-    assert instances.count((("VSS", "VOUT", "g2"), PNP)) == 1
+    assert instances.count((("QSUB_VOUT", "VOUT", "a"), PNP)) == 3
+    assert instances.count((("QSUB_VOUT", "VOUT", "g2"), PNP)) == 1
     assert len(instances) == 8
 
 
@@ -76,8 +77,8 @@ def test_net_on_its_body_gets_none():
 def test_separate_well_is_base_and_collector():
     assert sorted(added(case("bipolar_separate_well.spice"))) == sorted([
         (("NW", "VIN", "a", "VSS"), NPN),
-        (("VSS", "NW", "a"), PNP),
-        (("VSS", "NW", "VOUT"), PNP),
+        (("QSUB_NW", "NW", "a"), PNP),
+        (("QSUB_NW", "NW", "VOUT"), PNP),
     ])
 
 
@@ -86,9 +87,24 @@ def test_tub_found_past_a_shared_well_net():
         (("V1", "VIN", "a1", "VSS"), NPN),
         (("V2", "PW2", "a2", "VSS"), NPN),
         (("V2", "PW2", "V1", "VSS"), NPN),
-        (("VSS", "V1", "a1"), PNP),
-        (("VSS", "V2", "a2"), PNP),
+        (("QSUB_V1", "V1", "a1"), PNP),
+        (("QSUB_V2", "V2", "a2"), PNP),
     ])
+
+
+def test_substrate_source_for_each_nwell():
+    text = bipolar.add_bipolars(case("bipolar_two_stages.spice"))
+    assert added(case("bipolar_two_stages.spice"), kind="VQ") == [
+        (("QSUB_V1", "VSS"), "0"), (("QSUB_V2", "VSS"), "0")]
+    assert bipolar.substrate_sources(text) == ["VQSUB_V1", "VQSUB_V2"]
+    assert bipolar.substrate_sources(case("bipolar_two_stages.spice")) == []
+
+
+@pytest.mark.parametrize("old, new", [("X4 V2", "X4 QSUB_V2"),
+                                      (".ends", "VQSUB_V1 V1 VSS 0\n.ends")])
+def test_substrate_name_taken_fails(old, new):
+    with pytest.raises(BipolarError, match="already taken"):
+        bipolar.add_bipolars(case("bipolar_two_stages.spice").replace(old, new, 1))
 
 
 def test_text_kept_and_bipolars_inside_subcircuit():
@@ -96,7 +112,8 @@ def test_text_kept_and_bipolars_inside_subcircuit():
     result = bipolar.add_bipolars(text).splitlines()
     assert [line for line in result if line in text.splitlines()] == text.splitlines()
     assert result[-1].startswith(".ends")
-    assert result[-2].split()[-1] == PNP
+    assert result[-2] == "VQSUB_VOUT QSUB_VOUT VSS 0"
+    assert result[-4].split()[-1] == PNP
 
 
 def test_no_multiplier():
@@ -107,8 +124,59 @@ def test_no_multiplier():
 def test_only_named_cell():
     text = case("bipolar_thin_only.spice") + case("bipolar_two_devices.spice")
     assert len(added(text, "stage")) == 2
+    assert len(added(text, "stage", kind="VQ")) == 1
     with pytest.raises(BipolarError, match="no subcircuit"):
         bipolar.add_bipolars(text, "core")
+
+
+# ============================================================================
+# Junctions counted once
+# ============================================================================
+
+def test_once_zeroes_emitter_terminals_only():
+    text = case("bipolar_once.spice")
+    result = bipolar.add_bipolars(text, form="once").splitlines()
+    assert result[:len(text.splitlines()) - 1] == [
+        "* emitter terminals of a stage, with a thin device and a grounded NMOS",
+        ".subckt stage VIN VOUT G VSS",
+        "X1 a G VIN VIN sky130_fd_pr__nfet_g5v0d10v5 ad=0 pd=0 as=1.45 ps=10.58 w=5 l=0.5",
+        "X2 VOUT G a VOUT sky130_fd_pr__pfet_g5v0d10v5 AD=11.56 PD=20.58",
+        "+ AS = 0 ps=0 w=10 l=0.5 $ source on the pump node",
+        "X3 ga gb VIN VIN sky130_fd_pr__nfet_g5v0d10v5 ad=0 pd=0 as=0.29 ps=2.58 w=1 l=0.5",
+        "X4 VOUT G b VSS sky130_fd_pr__nfet_g5v0d10v5 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=0.5",
+        "X5 b G VSS VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.3 ps=2 w=1 l=0.15",
+    ]
+    assert result[len(text.splitlines()) - 1] == \
+        "* kit bipolars under the 5 V devices, each junction counted once"
+    assert result[-1] == ".ends stage"
+
+
+def test_once_and_kept_place_the_same_bipolars():
+    text = case("bipolar_once.spice")
+    assert added(text, form="once") == added(text, form="kept")
+    assert added(text, form="once", kind="VQ") == [(("QSUB_VOUT", "VSS"), "0")]
+    kept = bipolar.add_bipolars(text, form="kept").splitlines()
+    assert kept[:len(text.splitlines()) - 1] == text.splitlines()[:-1]
+
+
+@pytest.mark.parametrize("old, missing", [(" pd=10.58 as=1.45", " as=1.45"),
+                                          ("+ AS = 1.45 ps=20.58", "+ AS = 1.45")])
+def test_once_terminal_without_perimeter_fails(old, missing):
+    text = case("bipolar_once.spice").replace(old, missing, 1)
+    assert added(text, form="kept")
+    with pytest.raises(BipolarError, match=r"no p[ds]"):
+        bipolar.add_bipolars(text, form="once")
+
+
+def test_once_key_split_from_its_value_fails():
+    text = case("bipolar_once.spice").replace("+ AS = 1.45", "+ AS =\n+ 1.45", 1)
+    with pytest.raises(BipolarError, match="cannot set"):
+        bipolar.add_bipolars(text, form="once")
+
+
+def test_unknown_form_fails():
+    with pytest.raises(BipolarError, match="form"):
+        bipolar.add_bipolars(case("bipolar_once.spice"), form="twice")
 
 
 # ============================================================================
