@@ -135,10 +135,20 @@ records: all
 crossings: all
 	$(SIGNOFF) run signoff/crossings/gwabs_crossings.toml
 
-# Supply at ss_cold with and without the pump core's kit bipolars, outside CI
-# (results in doc/notes/bipolar.md)
+# Supply at ss_cold and ss_hot on the extracted core as it is and with the
+# pump core's kit bipolars in both forms, then three mismatch samples at
+# ss_cold in the form whose rise was the longer there, outside CI (results in
+# doc/notes/bipolar.md). Each corner runs its three supplies at once.
+BIPOLAR := signoff/bipolar/gwabs_bipolar.toml
 bipolar: all
-	$(SIGNOFF) sim signoff/bipolar/gwabs_bipolar.toml supply --corner ss_cold
+	$(SIGNOFF) sim $(BIPOLAR) supply --corner ss_cold,ss_hot -j 1 --out build/bipolar/supply; \
+	status=$$?; \
+	form=$$($(PYTHON) benches/bipolar.py slower \
+	    --log build/bipolar/supply/spec/supply/ss_cold/command.log) || exit 1; \
+	echo "bipolar: mismatch samples in the form $$form"; \
+	$(SIGNOFF) sim $(BIPOLAR) mismatch --corner ss_cold --samples 3 -j 3 -D form=$$form \
+	    --out build/bipolar/mismatch || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 import argparse
 import importlib.util
+import math
 import os
 import re
 import sys
@@ -24,8 +25,12 @@ SUPPLY_DECK   = os.path.join(ROOT, "benches", "supply.sp")
 TOP_LEVEL     = os.path.join(ROOT, "ip", "gwabs.spice")
 MODEL_BENCH   = os.path.join(ROOT, "benches", "model.py")
 CORE_CELL     = "pump_core"
+CORE_PATH     = "xgwabs.xcore"  # pump core in the supply deck
 
-POINTS  = (2.0, 5.0)            # held VOUT, V
+POINTS        = (2.0, 5.0)      # held VOUT, V
+RUNS          = ("extracted",) + bipolar.FORMS
+CORE_JOBS     = 2               # simulations at once
+SUPPLY_JOBS   = 3
 
 # The model bench's 24 cycles, the last 4 averaged at a 0.1 ns step. With
 # ideal phases these gave each of the four currents of 60 cycles with the last
@@ -34,6 +39,16 @@ POINTS  = (2.0, 5.0)            # held VOUT, V
 
 def point_name(vout):
     return f"{vout:.1f}".replace(".", "v")
+
+
+def run_tag(run):
+    return "" if run == "extracted" else f"_{run}"
+
+
+def figure_name(name, run):
+    """Return a figure's name for one run: t_rise_us, t_rise_kept_us, t_rise_once_us."""
+    head, unit = name.rsplit("_", 1)
+    return f"{head}{run_tag(run)}_{unit}"
 
 
 def load_model_bench():
@@ -46,15 +61,18 @@ def load_model_bench():
 # ----------------------------------------------------------------------------
 # Netlists
 # ----------------------------------------------------------------------------
-def write_netlists(work, source):
-    """Copy the bench's netlist and write one with the core's bipolars; return both paths."""
+def write_netlists(work, source, runs=RUNS):
+    """Write the bench's netlist as extracted and with the core's bipolars in each
+    form; return {run: path}."""
     with open(source) as f:
         text = f.read()
-    with_bipolars = bipolar.add_bipolars(text, CORE_CELL)
-    paths = (os.path.join(work, "netlist.spice"), os.path.join(work, "netlist_bjt.spice"))
     os.makedirs(work, exist_ok=True)
-    for path, content in zip(paths, (text, with_bipolars)):
-        with open(path, "w") as f:
+    paths = {}
+    for run in runs:
+        content = text if run == "extracted" else bipolar.add_bipolars(text, CORE_CELL, run)
+        name = "netlist.spice" if run == "extracted" else f"netlist_{run}.spice"
+        paths[run] = os.path.join(work, name)
+        with open(paths[run], "w") as f:
             f.write(content)
     return paths
 
@@ -91,43 +109,59 @@ def worst_loss(currents):
     return max(loss_pct(*pair) for pair in currents.values())
 
 
+def core_losses(currents):
+    """Return {figure: loss} of each form and the worst of both from {(vout, run): uA}."""
+    losses = {}
+    for form in bipolar.FORMS:
+        pairs = {vout: (currents[vout, "extracted"], currents[vout, form]) for vout in POINTS}
+        losses[f"bjt_loss_{form}_pct"] = worst_loss(pairs)
+    losses["bjt_loss_pct"] = max(losses.values())
+    return losses
+
+
 def run_core():
     work = bench_setting("dir")
     header = bench_setting("header")
     vdd = bench_setting("vdd")
     fclk = bench_setting("fclk")
-    plain, with_bipolars = write_netlists(work, bench_setting("netlist"))
+    paths = write_netlists(work, bench_setting("netlist"))
 
-    # four runs, one after the other
-    currents = {}
+    with ThreadPoolExecutor(max_workers=CORE_JOBS) as pool:
+        runs = {}
+        for vhold in POINTS:
+            for run in RUNS:
+                folder = os.path.join(work, f"vout_{point_name(vhold)}{run_tag(run)}")
+                deck = core_deck(header, paths[run], vhold, vdd, fclk)
+                runs[vhold, run] = pool.submit(run_deck, folder, deck, ("iout_ua",))
+        currents = {key: run.result()["iout_ua"] for key, run in runs.items()}
+
     for vhold in POINTS:
-        pair = []
-        for tag, netlist in (("", plain), ("_bjt", with_bipolars)):
-            folder = os.path.join(work, f"vout_{point_name(vhold)}{tag}")
-            figures = run_deck(folder, core_deck(header, netlist, vhold, vdd, fclk),
-                               ("iout_ua",))
-            pair.append(figures["iout_ua"])
-        currents[vhold] = tuple(pair)
-
-    for vhold, (without, with_bjt) in currents.items():
-        print(f"iout_{point_name(vhold)}_ua = {without:.3f}")
-        print(f"iout_{point_name(vhold)}_bjt_ua = {with_bjt:.3f}")
-    print(f"bjt_loss_pct = {worst_loss(currents):.3f}")
+        for run in RUNS:
+            name = figure_name(f"iout_{point_name(vhold)}_ua", run)
+            print(f"{name} = {currents[vhold, run]:.3f}")
+    for name, value in core_losses(currents).items():
+        print(f"{name} = {value:.3f}")
 
 
 # ----------------------------------------------------------------------------
 # Supply
 # ----------------------------------------------------------------------------
-def supply_deck(header, netlist_path):
+def substrate_vectors(sources):
+    """Return the saved names of the core's collector sources in the supply deck."""
+    return [f"v.{CORE_PATH}.{source}".lower() for source in sources]
+
+
+def supply_deck(header, netlist_path, sources=()):
     # gwabs.spice wires the blocks that the netlist defines, and supply.sp
     # drives it; the stress saves of supply.sp are left out.
     top = "\n".join(deck_body(TOP_LEVEL))
     bench = "\n".join(line for line in deck_body(SUPPLY_DECK) if "hv_saves" not in line)
+    saves = "".join(f".save i({name})\n" for name in substrate_vectors(sources))
     return f"""* bipolar supply bench: enable, regulation and exit
 .include {header}
 .include {netlist_path}
 {top}
-{bench}
+{saves}{bench}
 """
 
 
@@ -144,65 +178,127 @@ def supply_edges():
     return tuple(edges)
 
 
-def supply_figures(raw_path, enable, disable):
-    """Return [(name, value or error)] of t_rise_us and exit_dv_v of one run."""
+def supply_figures(raw_path, enable, disable, sources=None, notes=None):
+    """Return [(name, value or error)] of t_rise_us, exit_dv_v and, with the
+    collector sources given, ipnp_ua of one run. The current of each source is
+    appended to notes when it is given."""
+    names = ["t_rise_us", "exit_dv_v"] + (["ipnp_ua"] if sources is not None else [])
     try:
         vectors = read_raw(raw_path)
     except (OSError, RawFileError) as error:
-        return [(name, measure.MeasureError(str(error))) for name in ("t_rise_us", "exit_dv_v")]
-    steps = (("t_rise_us", lambda: 1e6 * measure.rise_time(vectors, enable)),
-             ("exit_dv_v", lambda: measure.exit_error(vectors, disable)))
+        return [(name, measure.MeasureError(str(error))) for name in names]
+
+    def substrate():
+        currents = measure.substrate_currents(vectors, substrate_vectors(sources), enable)
+        if notes is not None:
+            notes.extend(f"{name}: {1e6 * value:.4g} uA" for name, value in currents.items())
+        return 1e6 * sum(currents.values())
+
+    steps = {"t_rise_us": lambda: 1e6 * measure.rise_time(vectors, enable),
+             "exit_dv_v": lambda: measure.exit_error(vectors, disable),
+             "ipnp_ua":   substrate}
     figures = []
-    for name, step in steps:
+    for name in names:
         try:
-            figures.append((name, measure.finite(step(), name)))
-        except (measure.MeasureError, measure.NotReached) as error:
+            figures.append((name, measure.finite(steps[name](), name)))
+        except measure.MeasureError as error:
             figures.append((name, error))
     return figures
 
 
-def run_supply():
+def run_supply(runs):
     work = bench_setting("dir")
     header = bench_setting("header")
     enable, disable = supply_edges()
-    plain, with_bipolars = write_netlists(work, bench_setting("netlist"))
+    paths = write_netlists(work, bench_setting("netlist"), runs)
+    sources = {}
+    for run in runs:
+        if run != "extracted":
+            with open(paths[run]) as f:
+                sources[run] = bipolar.substrate_sources(f.read())
 
-    # two runs at once
-    folders = [os.path.join(work, name) for name in ("supply", "supply_bjt")]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(run_deck, folder, supply_deck(header, netlist), ())
-                for folder, netlist in zip(folders, (plain, with_bipolars))]
-        for run in runs:
+    folders = {run: os.path.join(work, f"supply{run_tag(run)}") for run in runs}
+    with ThreadPoolExecutor(max_workers=SUPPLY_JOBS) as pool:
+        started = [pool.submit(run_deck, folders[run],
+                               supply_deck(header, paths[run], sources.get(run, ())), ())
+                   for run in runs]
+        for run in started:
             run.result()
 
-    # A rise never reached is printed as missing, so both runs still show.
+    # A rise never reached is printed as missing, so every run still shows.
     status = 0
-    for folder, tag in zip(folders, ("", "_bjt")):
-        for name, value in supply_figures(os.path.join(folder, "supply.raw"), enable, disable):
-            head, unit = name.rsplit("_", 1)
-            name = f"{head}{tag}_{unit}"
+    for run in runs:
+        notes = []
+        figures = supply_figures(os.path.join(folders[run], "supply.raw"), enable, disable,
+                                 sources.get(run), notes)
+        for name, value in figures:
+            name = figure_name(name, run)
             if isinstance(value, Exception):
                 print(f"bipolar: {name} not measured: {value}", file=sys.stderr)
                 status = 1
             else:
                 print(f"{name} = {value:.5g}")
+        for line in notes:
+            print(f"bipolar: {figure_name('ipnp_ua', run)} {line}", file=sys.stderr)
     return status
+
+
+# ----------------------------------------------------------------------------
+# Slower form
+# ----------------------------------------------------------------------------
+def slower_form(log):
+    """Return the form whose supply rise is the longer in the log of a supply run.
+
+    A rise that never reached 4.9 V counts as the longest. Equal rises give
+    the first form.
+    """
+    rises = {}
+    for form in bipolar.FORMS:
+        name = figure_name("t_rise_us", form)
+        found = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
+        if len(found) == 1:
+            rises[form] = spice_number(found[0], scaled=False)
+        elif not found and f"{name} not measured: VOUT never reached" in log:
+            rises[form] = math.inf
+        else:
+            raise RunError(f"{name} printed {len(found)} times and not reported as unreached")
+    if all(math.isinf(rise) for rise in rises.values()):
+        raise RunError("VOUT reached 4.9 V in neither form")
+    return max(bipolar.FORMS, key=lambda form: rises[form])
 
 
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
+def run_list(text):
+    runs = text.split(",")
+    unknown = sorted(set(runs) - set(RUNS))
+    if unknown or len(set(runs)) != len(runs):
+        raise argparse.ArgumentTypeError(f"runs are a list of {', '.join(RUNS)}, not {text!r}")
+    return tuple(runs)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Pump current lost to the kit's bipolars.")
-    parser.add_argument("bench", nargs="?", choices=("core", "supply"), default="core")
+    parser.add_argument("bench", nargs="?", choices=("core", "supply", "slower"),
+                        default="core")
+    parser.add_argument("--runs", type=run_list, default=RUNS,
+                        help="supply runs, from extracted, kept and once (default: all)")
+    parser.add_argument("--log", help="supply bench log that slower reads")
     arguments = parser.parse_args(argv)
     try:
         if arguments.bench == "core":
             run_core()
             return 0
-        return run_supply()
-    except (RunError, NetlistError, measure.MeasureError, measure.NotReached,
-            RawFileError, OSError, KeyError) as error:
+        if arguments.bench == "slower":
+            if not arguments.log:
+                raise RunError("slower needs --log")
+            with open(arguments.log) as f:
+                print(slower_form(f.read()))
+            return 0
+        return run_supply(arguments.runs)
+    except (RunError, NetlistError, measure.MeasureError, RawFileError, OSError,
+            KeyError) as error:
         print(f"bipolar: {error}", file=sys.stderr)
         return 1
 

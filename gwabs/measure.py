@@ -346,6 +346,20 @@ def supply_current(vectors):
     return -vector(vectors, "i(vsupply)")
 
 
+def substrate_currents(vectors, sources, enable):
+    """Return {source: mean current over the regulation window, A} of 0 V sources.
+
+    A source from a collector net to ground carries the collector current
+    as positive, so each mean is the current into the substrate.
+    """
+    if not sources:
+        raise MeasureError("no collector source to measure")
+    time = vector(vectors, "time")
+    start, stop = regulation_window(vectors, enable)
+    return {source: time_mean(time, vector(vectors, f"i({source.lower()})"), start, stop)
+            for source in sources}
+
+
 def exit_error(vectors, disable):
     """Return abs(VOUT - VDD) at the nominal disable time plus 2 us."""
     enable_edge(vectors, disable, "fall")

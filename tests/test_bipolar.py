@@ -13,8 +13,9 @@ import pytest
 from gwabs import bipolar
 from gwabs.bipolar import NPN, PNP, BipolarError
 from gwabs.measure import MeasureError, NotReached
+from gwabs.netlist import NetlistError
 from gwabs.ngspice import RunError
-from gwabs.raw import write_raw
+from gwabs.raw import read_raw, write_raw
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -244,6 +245,22 @@ def test_worst_loss_either_point(currents, worst):
     assert load_bench().worst_loss(currents) == pytest.approx(worst)
 
 
+@pytest.mark.parametrize("kept, once, worst", [
+    ((80.0, 60.0, 40.0, 39.0), (80.0, 84.0, 40.0, 38.0), ("kept", 25.0)),
+    ((80.0, 84.0, 40.0, 38.0), (80.0, 60.0, 40.0, 39.0), ("once", 25.0))])
+def test_core_losses_of_each_form(kept, once, worst):
+    currents = {}
+    for form, (extracted_2v0, form_2v0, extracted_5v0, form_5v0) in (("kept", kept),
+                                                                    ("once", once)):
+        currents[2.0, "extracted"], currents[2.0, form] = extracted_2v0, form_2v0
+        currents[5.0, "extracted"], currents[5.0, form] = extracted_5v0, form_5v0
+    losses = load_bench().core_losses(currents)
+    other = "once" if worst[0] == "kept" else "kept"
+    assert losses[f"bjt_loss_{worst[0]}_pct"] == pytest.approx(worst[1])
+    assert losses[f"bjt_loss_{other}_pct"] == pytest.approx(5.0)
+    assert losses["bjt_loss_pct"] == pytest.approx(worst[1])
+
+
 @pytest.mark.parametrize("currents", [{}, {2.0: (0.0, 1.0)}, {2.0: (-5.0, -4.0)}])
 def test_worst_loss_without_current_fails(currents):
     with pytest.raises(RunError):
@@ -268,11 +285,15 @@ def test_bench_on_stand_in_core(tmp_path):
     netlist = os.path.join(CASES, "bipolar_stub_cells.spice")
     status, figures, error = run_bench(tmp_path, netlist)
     assert status == 0, error
-    assert figures["iout_2v0_ua"] == pytest.approx(10.0, rel=1e-3)
-    assert figures["iout_2v0_bjt_ua"] == pytest.approx(8.0, rel=1e-3)
-    assert figures["iout_5v0_ua"] == pytest.approx(10.0, rel=1e-3)
-    assert figures["iout_5v0_bjt_ua"] == pytest.approx(5.0, rel=1e-3)
-    assert figures["bjt_loss_pct"] == pytest.approx(50.0, abs=0.1)
+
+    # As extracted both drain diodes load VOUT. The kept form adds both
+    # bipolars, and the once form trades the diodes for them.
+    expected = {"iout_2v0_ua": 8.0, "iout_2v0_kept_ua": 7.0, "iout_2v0_once_ua": 9.0,
+                "iout_5v0_ua": 5.0, "iout_5v0_kept_ua": 2.5, "iout_5v0_once_ua": 7.5,
+                "bjt_loss_kept_pct": 50.0, "bjt_loss_once_pct": -12.5, "bjt_loss_pct": 50.0}
+    assert list(figures) == list(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=0.01), name
     with open(netlist) as f:
         assert (tmp_path / "netlist.spice").read_text() == f.read()
 
@@ -324,3 +345,83 @@ def test_supply_deck_wires_top_level(tmp_path):
     assert ".subckt gwabs" in text and "xgwabs" in text
     assert "hv_saves" not in text and "ip/" not in text
     assert text.count(".include") == 2
+    assert ".save i(" not in text
+
+
+def test_supply_deck_saves_collector_sources():
+    text = load_bench().supply_deck("header.spice", "netlist.spice", ["VQSUB_v1", "VQSUB_VOUT"])
+    assert ".save i(v.xgwabs.xcore.vqsub_v1)\n.save i(v.xgwabs.xcore.vqsub_vout)\n" in text
+
+
+def substrate_raw(path, sources):
+    """Write a supply run whose collector sources carry the given currents, A."""
+    supply_raw(path, 5.0)
+    vectors = read_raw(path)
+    for name, current in sources.items():
+        vectors[f"i(v.xgwabs.xcore.{name})"] = current(vectors["time"])
+    write_raw(path, vectors)
+
+
+def test_supply_substrate_current_known_answer(tmp_path):
+    # Regulation window 2.7 to 3.7 us: 3 uA in stage 1, and 8 uA in stage 4
+    # for a quarter of it. Currents outside the window must not count.
+    substrate_raw(tmp_path / "supply.raw", {
+        "vqsub_v1": lambda time: np.where((time > 2.6e-6) & (time < 3.8e-6), 3e-6, 50e-6),
+        "vqsub_vout": lambda time: np.where((time >= 3.0e-6) & (time < 3.25e-6), 8e-6, 0.0)})
+    notes = []
+    figures = dict(load_bench().supply_figures(tmp_path / "supply.raw", 0.2e-6, 3.8e-6,
+                                               ["VQSUB_v1", "VQSUB_VOUT"], notes))
+    assert figures["ipnp_ua"] == pytest.approx(5.0, abs=0.02)
+    assert figures["t_rise_us"] == pytest.approx(1.7, abs=1e-3)
+    assert notes == ["v.xgwabs.xcore.vqsub_v1: 3 uA", "v.xgwabs.xcore.vqsub_vout: 2 uA"]
+
+
+def test_supply_substrate_current_missing_vector_fails(tmp_path):
+    substrate_raw(tmp_path / "supply.raw", {"vqsub_v1": lambda time: np.full_like(time, 1e-6)})
+    figures = dict(load_bench().supply_figures(tmp_path / "supply.raw", 0.2e-6, 3.8e-6,
+                                               ["VQSUB_v1", "VQSUB_v2"]))
+    assert isinstance(figures["ipnp_ua"], MeasureError)
+    assert "vqsub_v2" in str(figures["ipnp_ua"])
+    figures = dict(load_bench().supply_figures(tmp_path / "supply.raw", 0.2e-6, 3.8e-6, []))
+    assert isinstance(figures["ipnp_ua"], MeasureError)
+
+
+# ============================================================================
+# Slower form
+# ============================================================================
+
+def supply_log(kept, once):
+    lines = []
+    for form, rise in (("kept", kept), ("once", once)):
+        if rise is None:
+            lines.append(f"bipolar: t_rise_{form}_us not measured: VOUT never reached 4.9 V: "
+                         f"no rise crossing")
+        else:
+            lines.append(f"t_rise_{form}_us = {rise}")
+    return "t_rise_us = 2.144\n" + "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("kept, once, slower", [
+    (2.445, 2.301, "kept"), (2.301, 2.445, "once"), (None, 2.9, "kept"), (2.9, None, "once")])
+def test_slower_form(kept, once, slower):
+    assert load_bench().slower_form(supply_log(kept, once)) == slower
+
+
+@pytest.mark.parametrize("log", [supply_log(None, None), "t_rise_us = 2.1\n",
+                                 supply_log(2.4, 2.3).replace("t_rise_once_us = 2.3",
+                                                              "t_rise_once_us = 2.3u")])
+def test_slower_form_undecided_fails(log):
+    with pytest.raises((RunError, NetlistError)):
+        load_bench().slower_form(log)
+
+
+def test_slower_command_needs_a_log(tmp_path):
+    bench = load_bench()
+    assert bench.main(["slower"]) == 1
+    assert bench.main(["slower", "--log", str(tmp_path / "none.log")]) == 1
+
+
+@pytest.mark.parametrize("text", ["kept,kept", "twice", ""])
+def test_run_list_garbled_fails(text):
+    with pytest.raises(SystemExit):
+        load_bench().main(["supply", "--runs", text])

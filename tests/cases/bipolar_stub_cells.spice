@@ -19,11 +19,12 @@ RC CLK VSS 1meg
 R1 A X 1k
 .ends sky130_fd_sc_hd__buf_8
 
-* 10 uA into VOUT, one NPN and one PNP emitter on VOUT
+* 10 uA into VOUT, one NPN and one PNP emitter on VOUT, each drain diode
+* 1 MOhm into a well with 1 MOhm to VSS
 .subckt pump_core VDD VOUT PH0 PH1 PH2 PH3 VSS
 I1 VSS VOUT 10u
 X1 VOUT PH0 pw pw sky130_fd_pr__nfet_g5v0d10v5 ad=1.0 pd=4 as=1.0 ps=4 w=1 l=0.5
-X2 VOUT PH0 nw nw sky130_fd_pr__pfet_g5v0d10v5 ad=11.56 pd=14 as=11.56 ps=14 w=1 l=0.5
+X2 VOUT PH0 nw nw sky130_fd_pr__pfet_g5v0d10v5 ad=1.0 pd=4 as=1.0 ps=4 w=1 l=0.5
 Rpw pw VSS 1meg
 Rnw nw VSS 1meg
 Rv1 v1 VSS 1meg
