@@ -10,12 +10,14 @@ import sys
 import numpy as np
 
 from gwabs.netlist import (KIT_DEVICE_PREFIX, TERMINALS, NetlistError, find_devices,
-                           read_netlist, replace_subcircuits, spice_number)
+                           find_instances, read_netlist, replace_subcircuits, spice_number)
 from gwabs.raw import RawFileError, read_raw
 
 # netlist walk
 TERMINAL_NAMES    = {"d": "drain", "g": "gate", "s": "source", "b": "bulk"}
 STRESS_PAIRS      = (("g", "s"), ("g", "d"), ("g", "b"), ("d", "s"))
+CLOCK_CELL        = "clkgen"
+CAP_PHASES        = ("ph1", "ph2")     # high pulls a pump cap down
 
 # time limits
 EDGE_TOLERANCE    = 0.1e-6     # EN edge against the nominal time
@@ -35,7 +37,7 @@ JUNCTIONS = {
     "pplus": ("sky130_fd_pr__pfet_g5v0d10v5", -1.0),
 }
 PHASES            = ("start", "rise", "regulation", "exit")
-JUNCTION_FIGURES  = ("run", "rise", "regulation", "exit")
+JUNCTION_FIGURES  = ("run", "rise", "regulation", "exit", "skip")
 
 
 class MeasureError(Exception):
@@ -140,17 +142,30 @@ def maximum(values):
 
 
 # ============================================================================
-# Netlist
+# Saves
 # ============================================================================
 
-def save_lines(devices):
-    """Return the .save lines for every non-ground terminal node of devices."""
+def cap_phase_nodes(netlist):
+    """Return the nodes of the clock generator's cap phases (PH1, PH2) in the deck."""
+    instances = find_instances(netlist, CLOCK_CELL)
+    if len(instances) != 1:
+        raise MeasureError(f"{len(instances)} instances of {CLOCK_CELL}, need exactly one")
+    _, ports = instances[0]
+    missing = [port for port in CAP_PHASES if port not in ports]
+    if missing:
+        raise MeasureError(f"{CLOCK_CELL} has no port {', '.join(missing)}")
+    return tuple(ports[port] for port in CAP_PHASES)
+
+
+def save_lines(devices, extra=()):
+    """Return the .save lines for every non-ground terminal node of devices, then extra."""
     nodes = []
     for device in devices:
         for terminal in TERMINALS:
             node = device.nodes[terminal]
             if node != "0" and node not in nodes:
                 nodes.append(node)
+    nodes += [node for node in extra if node not in nodes]
     return [f".save v({node})" for node in nodes]
 
 
@@ -198,6 +213,15 @@ def worst_stress(vectors, devices):
 # Junction forward bias
 # ============================================================================
 
+def phase_samples(time, span):
+    """Return the mask of the samples in one phase, a (start, stop) or a list of them."""
+    spans = span if isinstance(span, list) else [span]
+    inside = np.zeros(len(time), dtype=bool)
+    for start, stop in spans:
+        inside |= (time >= start) & (time < stop)
+    return inside
+
+
 class JunctionRecord:
     """Worst forward bias of one junction kind, per phase and per well."""
 
@@ -212,7 +236,7 @@ class JunctionRecord:
         for phase, span in self.phases.items():
             if isinstance(span, MeasureError):
                 continue
-            inside = np.flatnonzero((time >= span[0]) & (time < span[1]))
+            inside = np.flatnonzero(phase_samples(time, span))
             if not len(inside):
                 continue
             value = maximum(bias[inside])
@@ -341,6 +365,62 @@ def supply_phases(vectors, enable, disable):
             "exit": (off, math.inf)}
 
 
+def skip_phase(vectors, regulation, cap_phases, period):
+    """Return the spans of the regulation phase in which the clock generator rests.
+
+    A sample is in the skip phase when neither cap phase has been above VDD/2
+    within one clock period before it. The result is a list of (start, stop),
+    or the error that stands for the phase: NotReached when regulation holds
+    no skip or was never reached, MeasureError when an input is missing.
+    """
+    if isinstance(regulation, MeasureError):
+        return regulation
+    if isinstance(cap_phases, Exception):
+        return MeasureError(f"cap phases: {cap_phases}")
+    if period is None:
+        return MeasureError("clock frequency not given (--fclk or SIGNOFF_FCLK)")
+    if not period > 0 or not math.isfinite(period):
+        return MeasureError(f"clock period is {period}")
+    try:
+        time = vector(vectors, "time")
+        half = 0.5 * vector(vectors, "v(vdd)")
+        level = np.max([vector(vectors, f"v({node})") - half for node in cap_phases], axis=0)
+    except MeasureError as error:
+        return error
+    if not np.all(np.isfinite(level)):
+        return MeasureError("a cap phase is not finite")
+
+    # low spans of both phases, edges interpolated at VDD/2
+    high = level > 0
+    edges = np.flatnonzero(high[:-1] != high[1:])
+    lows = []
+    start = None if high[0] else -math.inf
+    for index in edges:
+        step = level[index + 1] - level[index]
+        when = time[index] - level[index] * (time[index + 1] - time[index]) / step
+        if high[index]:
+            start = when
+        else:
+            lows.append((start, when))
+            start = None
+    if start is not None:
+        lows.append((start, math.inf))
+
+    first, last = regulation
+    spans = [(max(low_start + period, first), min(low_stop, last)) for low_start, low_stop in lows]
+    spans = [(start, stop) for start, stop in spans if stop > start]
+    if not spans:
+        return NotReached("no skip in regulation: a cap phase was high in every clock period")
+    return spans
+
+
+def skip_note(spans, regulation):
+    """Return a line giving how much of the regulation phase is skip."""
+    skipped = sum(stop - start for start, stop in spans)
+    return (f"skip spans: {len(spans)}, {skipped * 1e6:.4g} us of the "
+            f"{(regulation[1] - regulation[0]) * 1e6:.4g} us in regulation")
+
+
 def supply_current(vectors):
     """Return the current drawn from the VDD source, positive when drawn."""
     return -vector(vectors, "i(vsupply)")
@@ -383,11 +463,13 @@ def disabled_current(vectors, disable, sink):
                      disable + DISABLED_STOP) - sink
 
 
-def supply_figures(vectors, devices, enable, disable, notes=None, sink=None):
+def supply_figures(vectors, devices, enable, disable, notes=None, sink=None, cap_phases=None,
+                   period=None):
     """Return [(figure, value or MeasureError)] of the supply bench.
 
-    Lines that explain a figure, such as the junction record, are appended to
-    notes when it is given.
+    cap_phases names the nodes of PH1 and PH2 and period is the clock's, for
+    the skip phase of the junction record. Lines that explain a figure, such
+    as the junction record, are appended to notes when it is given.
     """
     time = vectors.get("time")
     records = {}
@@ -395,6 +477,9 @@ def supply_figures(vectors, devices, enable, disable, notes=None, sink=None):
     def junction(kind, phase):
         if kind not in records:
             phases = supply_phases(vectors, enable, disable)
+            phases["skip"] = skip_phase(vectors, phases["regulation"], cap_phases, period)
+            if notes is not None and not records and isinstance(phases["skip"], list):
+                notes.append(skip_note(phases["skip"], phases["regulation"]))
             records[kind] = junction_record(vectors, devices, kind, phases)
             if notes is not None:
                 notes.extend(records[kind].lines())
@@ -451,19 +536,26 @@ def run_supply(arguments):
         return 1
 
     try:
-        devices = find_devices(read_netlist(deck_path, root=arguments.root))
+        netlist = read_netlist(deck_path, root=arguments.root)
+        devices = find_devices(netlist)
     except (OSError, NetlistError) as error:
         devices = []
         netlist_error = MeasureError(f"netlist: {error}")
+        cap_phases = netlist_error
     else:
         netlist_error = None
+        try:
+            cap_phases = cap_phase_nodes(netlist)
+        except (NetlistError, MeasureError) as error:
+            cap_phases = error
+    period = 1.0 / arguments.fclk if arguments.fclk else None
 
     netlist_figures = {"stress_v"} | {junction_figure(kind, phase) for kind in JUNCTIONS
                                       for phase in JUNCTION_FIGURES}
     status = 0
     notes = []
     for name, value in supply_figures(vectors, devices, arguments.enable, arguments.disable,
-                                      notes, arguments.sink):
+                                      notes, arguments.sink, cap_phases, period):
         if name in netlist_figures and netlist_error:
             value = netlist_error
         if isinstance(value, NotReached):
@@ -486,7 +578,8 @@ def run_saves(arguments):
         for path in arguments.drawn:
             replace_subcircuits(netlist, path, root=arguments.root)
         devices = find_devices(netlist)
-    except (OSError, NetlistError) as error:
+        cap_phases = cap_phase_nodes(netlist)
+    except (OSError, NetlistError, MeasureError) as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
     if not devices:
@@ -494,8 +587,8 @@ def run_saves(arguments):
         return 1
     drawn = "".join(f" --drawn {path}" for path in arguments.drawn)
     print(f"* Generated by python3 -m gwabs.measure saves {arguments.deck}{drawn}")
-    print(f"* {len(devices)} g5v0d10v5 devices")
-    for line in save_lines(devices):
+    print(f"* {len(devices)} g5v0d10v5 devices, then the cap phases {', '.join(cap_phases)}")
+    for line in save_lines(devices, cap_phases):
         print(line)
     return 0
 
@@ -513,11 +606,15 @@ def main(argv=None):
     supply.add_argument("--sink", type=spice_number, default=os.environ.get("SIGNOFF_ILOAD"),
                         help="load sink current, subtracted from the disabled VDD current "
                              "(default $SIGNOFF_ILOAD)")
+    supply.add_argument("--fclk", type=spice_number, default=os.environ.get("SIGNOFF_FCLK"),
+                        help="clock frequency, whose period sets the skip phase "
+                             "(default $SIGNOFF_FCLK)")
     supply.add_argument("--raw", help="raw file (default $SIGNOFF_DIR/supply.raw)")
     supply.add_argument("--deck", help="simulated deck (default $SIGNOFF_DIR/run.sp)")
     supply.add_argument("--root", default=".", help="project root for .include")
 
-    saves = commands.add_parser("saves", help=".save lines for g5v0d10v5 terminals")
+    saves = commands.add_parser("saves", help=".save lines for g5v0d10v5 terminals and "
+                                              "the cap phases")
     saves.add_argument("deck")
     saves.add_argument("--drawn", action="append", default=[],
                        help="extracted netlist whose subcircuits replace the deck's")

@@ -12,7 +12,7 @@ import pytest
 from gwabs import measure
 from gwabs.measure import MeasureError, NotReached
 from gwabs.netlist import Device, NetlistError
-from gwabs.raw import write_raw
+from gwabs.raw import read_raw, write_raw
 
 ROOT  = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -35,6 +35,8 @@ xstage1 a na vdd stage
 xstage2 na b
 + vdd stage
 .ends core
+.subckt clkgen ck ph0 ph1 ph2 ph3
+.ends clkgen
 """
 
 DECK = """\
@@ -43,6 +45,7 @@ DECK = """\
 .include cells.spice
 vsupply vdd 0 1.5
 xtop en vout vdd core  $ core under test
+xclk clk p0 p1 p2 p3 clkgen
 .save v(vout)
 .control
 xnot in control block
@@ -593,6 +596,108 @@ def test_junction_missing_or_garbled_input_fails():
 
 
 # ============================================================================
+# Skip phase
+# ============================================================================
+
+SKIP_PERIOD = 40e-9
+ACTIVE      = ((0.0, 480e-9), (880e-9, 1000e-9), (1030e-9, 1320e-9))
+
+
+def cap_phase_vectors(active=ACTIVE, period=SKIP_PERIOD):
+    """Return vectors whose PH1 and PH2 take turns within the active spans, both low elsewhere.
+
+    On the 1 ns grid each edge crosses VDD/2 half a step before the span's
+    ends, so rests from 479.5, 999.5 and 1319.5 ns.
+    """
+    time = np.linspace(0.0, 2e-6, 2001)
+    inside = np.zeros(len(time), dtype=bool)
+    for start, stop in active:
+        inside |= (time >= start - 1e-15) & (time < stop - 1e-15)
+    first_half = np.mod(time + 1e-15, period) < 0.5 * period
+    return {"time": time, "v(vdd)": np.full_like(time, VDD),
+            "v(p1)": np.where(inside & first_half, VDD, 0.0),
+            "v(p2)": np.where(inside & ~first_half, VDD, 0.0)}
+
+
+@pytest.mark.parametrize("period, spans", [
+    (40e-9, [(519.5e-9, 879.5e-9), (1359.5e-9, 1.8e-6)]),
+    (80e-9, [(559.5e-9, 879.5e-9), (1399.5e-9, 1.8e-6)]),
+    (20e-9, [(499.5e-9, 879.5e-9), (1019.5e-9, 1029.5e-9), (1339.5e-9, 1.8e-6)]),
+])
+def test_skip_spans_follow_the_period(period, spans):
+    found = measure.skip_phase(cap_phase_vectors(), (0.2e-6, 1.8e-6), ("p1", "p2"), period)
+    assert found == [(pytest.approx(start, abs=1e-12), pytest.approx(stop, abs=1e-12))
+                     for start, stop in spans]
+
+
+def test_skip_either_phase_holds_it_off():
+    # PH1 alone last falls at 459.5 ns, and PH2 alone is high from 599.5 to 649.5 ns.
+    vectors = cap_phase_vectors()
+    vectors["v(p2)"] = np.zeros_like(vectors["time"])
+    found = measure.skip_phase(vectors, (0.2e-6, 1.8e-6), ("p1", "p2"), SKIP_PERIOD)
+    assert found[0] == (pytest.approx(499.5e-9, abs=1e-12), pytest.approx(879.5e-9, abs=1e-12))
+    vectors["v(p1)"] = np.zeros_like(vectors["time"])
+    vectors["v(p2)"] = np.where((vectors["time"] > 599.5e-9) & (vectors["time"] < 649.5e-9),
+                                VDD, 0.0)
+    found = measure.skip_phase(vectors, (0.2e-6, 1.8e-6), ("p1", "p2"), SKIP_PERIOD)
+    assert found == [(pytest.approx(0.2e-6, abs=1e-12), pytest.approx(599.5e-9, abs=1e-12)),
+                     (pytest.approx(689.5e-9, abs=1e-12), pytest.approx(1.8e-6, abs=1e-12))]
+
+
+def test_skip_none_in_regulation_is_not_reached():
+    found = measure.skip_phase(cap_phase_vectors(), (0.1e-6, 0.45e-6), ("p1", "p2"),
+                               SKIP_PERIOD)
+    assert isinstance(found, NotReached) and "no skip" in str(found)
+    regulation = NotReached("VOUT never reached 4.9 V before disable")
+    assert measure.skip_phase(cap_phase_vectors(), regulation, ("p1", "p2"),
+                              SKIP_PERIOD) is regulation
+
+
+def test_skip_missing_input_fails():
+    vectors = cap_phase_vectors()
+    del vectors["v(p2)"]
+    for found in (measure.skip_phase(vectors, (0.2e-6, 1.8e-6), ("p1", "p2"), SKIP_PERIOD),
+                  measure.skip_phase(cap_phase_vectors(), (0.2e-6, 1.8e-6), ("p1", "p2"), None),
+                  measure.skip_phase(cap_phase_vectors(), (0.2e-6, 1.8e-6),
+                                     MeasureError("no clkgen"), SKIP_PERIOD)):
+        assert isinstance(found, MeasureError) and not isinstance(found, NotReached), found
+
+
+@pytest.mark.parametrize("first, second", [(0.7, 0.4), (0.4, 0.7)])
+def test_skip_record_picks_the_worse_skip(first, second):
+    # Forward bias in each skip, and more while the pump runs in regulation,
+    # which the skip phase must leave out.
+    vectors = cap_phase_vectors()
+    time = vectors["time"]
+    source = np.full_like(time, 4.7)
+    source[np.argmin(abs(time - 700e-9))] = 5.0 + first
+    source[np.argmin(abs(time - 1500e-9))] = 5.0 + second
+    source[np.argmin(abs(time - 950e-9))] = 5.9
+    vectors.update({"v(pa)": source, "v(pb)": np.full_like(time, 4.0),
+                    "v(vout)": np.full_like(time, 5.0)})
+    device = well_device("xs.xmpa", "pb", "pa", "vout", model=PFET)
+    spans = measure.skip_phase(vectors, (0.2e-6, 1.8e-6), ("p1", "p2"), SKIP_PERIOD)
+    record = measure.junction_record(vectors, [device], "pplus",
+                                     {"regulation": (0.2e-6, 1.8e-6), "skip": spans})
+    value, _, terminal, when = record.worst("skip")
+    assert (value, terminal) == (pytest.approx(0.7), "s")
+    assert when == pytest.approx(700e-9 if first > second else 1500e-9)
+    assert record.value("regulation") == pytest.approx(0.9)
+    assert any(line.startswith("pplus_fwd_skip_v well vout: 0.7 V") for line in record.lines())
+
+
+def test_cap_phase_nodes_need_one_clock_generator(tmp_path):
+    deck = write_netlist(tmp_path)
+    assert measure.cap_phase_nodes(measure.read_netlist(deck)) == ("p1", "p2")
+    deck = write_netlist(tmp_path, DECK.replace("xclk clk", "xclk2 clk q0 q1 q2 q3 clkgen\nxclk clk"))
+    with pytest.raises(MeasureError, match="2 instances"):
+        measure.cap_phase_nodes(measure.read_netlist(deck))
+    deck = write_netlist(tmp_path, DECK.replace("xclk clk p0 p1 p2 p3 clkgen\n", ""))
+    with pytest.raises(MeasureError, match="0 instances"):
+        measure.cap_phase_nodes(measure.read_netlist(deck))
+
+
+# ============================================================================
 # Command line
 # ============================================================================
 
@@ -600,7 +705,7 @@ def bench_folder(tmp_path, vectors, saved=True):
     write_netlist(tmp_path)
     vectors = dict(vectors)
     if saved:
-        for node in ("xtop.na", "en", "vdd", "vout"):
+        for node in ("xtop.na", "en", "vdd", "vout", "p1", "p2"):
             if f"v({node})" not in vectors:
                 vectors[f"v({node})"] = np.zeros_like(vectors["time"])
         vectors["v(xtop.na)"] = np.full_like(vectors["time"], 5.2)
@@ -611,6 +716,7 @@ def bench_folder(tmp_path, vectors, saved=True):
 def run_main(monkeypatch, capsys, folder, *arguments):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_ILOAD", "1e-05")
+    monkeypatch.setenv("SIGNOFF_FCLK", "33000000.0")
     status = measure.main(["supply", *arguments])
     output = capsys.readouterr()
     lines = dict(line.split(" = ") for line in output.out.splitlines())
@@ -625,9 +731,9 @@ def test_cli_prints_every_figure(tmp_path, monkeypatch, capsys):
     assert list(printed) == ["t_rise_us", "vout_mean_v", "ripple_mv", "stress_v",
                              "exit_dv_v", "iavg_ua", "vout_peak_v", "idisabled_ua",
                              "nplus_fwd_v", "nplus_fwd_rise_v", "nplus_fwd_regulation_v",
-                             "nplus_fwd_exit_v",
+                             "nplus_fwd_exit_v", "nplus_fwd_skip_v",
                              "pplus_fwd_v", "pplus_fwd_rise_v", "pplus_fwd_regulation_v",
-                             "pplus_fwd_exit_v"]
+                             "pplus_fwd_exit_v", "pplus_fwd_skip_v"]
     assert printed["t_rise_us"] == pytest.approx(1.6995, abs=1e-5)
     assert printed["stress_v"] == pytest.approx(5.2)
     assert printed["iavg_ua"] == pytest.approx(20.0)
@@ -651,6 +757,7 @@ def test_cli_junction_record_names_the_well(tmp_path, monkeypatch, capsys):
     vectors["v(xstage1.b)"] = np.zeros_like(time)
     vectors["v(xstage1.a)"], _ = spike(time, 1.0e-6, 0.9, 2.0)
     vectors["v(nwell)"] = np.where(time < 3.8e-6 + 1e-9, vout + 0.6, vout - 0.4)
+    vectors["v(ph1)"] = vectors["v(ph2)"] = np.zeros_like(time)
     write_raw(tmp_path / "supply.raw", vectors)
     status, printed, error = run_main(monkeypatch, capsys, tmp_path,
                                       "--deck", os.path.join(CASES, "junction_wells.sp"))
@@ -660,6 +767,7 @@ def test_cli_junction_record_names_the_well(tmp_path, monkeypatch, capsys):
         "nplus_fwd_regulation_v": 0.0, "nplus_fwd_exit_v": 0.0,
         "pplus_fwd_v": 0.4, "pplus_fwd_rise_v": -0.101,
         "pplus_fwd_regulation_v": -0.6, "pplus_fwd_exit_v": 0.4,
+        "nplus_fwd_skip_v": 0.0, "pplus_fwd_skip_v": -0.6,
     }
     for name, value in expected.items():
         assert printed[name] == pytest.approx(value, abs=1e-6), name
@@ -674,11 +782,71 @@ def test_cli_unreached_figure_is_not_printed(tmp_path, monkeypatch, capsys):
     folder = bench_folder(tmp_path, vectors)
     status, printed, error = run_main(monkeypatch, capsys, folder)
     assert status == 0
-    for name in ("t_rise_us", "nplus_fwd_regulation_v", "pplus_fwd_regulation_v"):
+    for name in ("t_rise_us", "nplus_fwd_regulation_v", "pplus_fwd_regulation_v",
+                 "nplus_fwd_skip_v", "pplus_fwd_skip_v"):
         assert name not in printed
         assert f"measure: {name} not printed: " in error
     assert printed["vout_peak_v"] == pytest.approx(4.5)
     assert "pplus_fwd_rise_v" in printed
+
+
+def regulation_phases(vectors, rest=None):
+    """Set PH1 and PH2 to take turns every 30.3 ns, resting both low within rest."""
+    time = vectors["time"]
+    period = 1 / 33e6
+    first_half = np.mod(time, period) < 0.5 * period
+    running = np.ones(len(time), dtype=bool)
+    if rest is not None:
+        running = (time < rest[0]) | (time >= rest[1])
+    vectors["v(p1)"] = np.where(running & first_half, VDD, 0.0)
+    vectors["v(p2)"] = np.where(running & ~first_half, VDD, 0.0)
+    return vectors
+
+
+def test_cli_skip_figures(tmp_path, monkeypatch, capsys):
+    # The worst p+ junction is xtop.xstage2.xm2's drain on VOUT over its n-well
+    # on VDD (1.5 V). VOUT steps to 5.6 V in the rest from 3.0 to 3.2 us, and
+    # to 5.9 V at 2.5 us while the clock runs.
+    vectors = regulation_phases(supply_vectors(), rest=(3.0e-6, 3.2e-6))
+    time = vectors["time"]
+    vout = np.where((time > 3.1e-6) & (time < 3.15e-6), 5.6, vectors["v(vout)"])
+    vectors["v(vout)"] = np.where((time > 2.5e-6) & (time < 2.51e-6), 5.9, vout)
+    folder = bench_folder(tmp_path, vectors)
+    status, printed, error = run_main(monkeypatch, capsys, folder)
+    assert status == 0, error
+    assert printed["pplus_fwd_skip_v"] == pytest.approx(4.1)
+    assert printed["pplus_fwd_regulation_v"] == pytest.approx(4.4)
+    assert "pplus_fwd_skip_v worst: 4.1 V, xtop.xstage2.xm2 drain vout at 3.1" in error
+    assert "measure: skip spans: 1, 0.1697 us of the 1.901 us in regulation" in error
+
+
+def test_cli_no_skip_is_not_printed(tmp_path, monkeypatch, capsys):
+    folder = bench_folder(tmp_path, regulation_phases(supply_vectors()))
+    status, printed, error = run_main(monkeypatch, capsys, folder)
+    assert status == 0, error
+    for name in ("nplus_fwd_skip_v", "pplus_fwd_skip_v"):
+        assert name not in printed
+        assert f"measure: {name} not printed: no skip in regulation" in error
+    assert "pplus_fwd_regulation_v" in printed
+
+
+def test_cli_skip_without_phase_or_clock_fails(tmp_path, monkeypatch, capsys):
+    vectors = regulation_phases(supply_vectors(), rest=(3.0e-6, 3.2e-6))
+    folder = bench_folder(tmp_path, vectors)
+    monkeypatch.delenv("SIGNOFF_FCLK", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_ILOAD", "1e-05")
+    assert measure.main(["supply"]) == 1
+    output = capsys.readouterr()
+    assert "pplus_fwd_skip_v" not in output.out and "pplus_fwd_regulation_v" in output.out
+    assert "pplus_fwd_skip_v failed: clock frequency not given" in output.err
+
+    vectors = read_raw(folder / "supply.raw")
+    del vectors["v(p2)"]
+    write_raw(folder / "supply.raw", vectors)
+    status, printed, error = run_main(monkeypatch, capsys, folder)
+    assert status == 1 and "pplus_fwd_skip_v" not in printed
+    assert "pplus_fwd_skip_v failed: vector v(p2) is not in the raw file" in error
 
 
 def test_cli_unsaved_gate_fails(tmp_path, monkeypatch, capsys):
@@ -726,7 +894,8 @@ def test_saves_lists_every_terminal(tmp_path):
                             cwd=ROOT, capture_output=True, text=True, check=False)
     assert result.returncode == 0, result.stderr
     lines = [line for line in result.stdout.splitlines() if not line.startswith("*")]
-    assert lines == [".save v(xtop.na)", ".save v(en)", ".save v(vdd)", ".save v(vout)"]
+    assert lines == [".save v(xtop.na)", ".save v(en)", ".save v(vdd)", ".save v(vout)",
+                     ".save v(p1)", ".save v(p2)"]
 
 
 def test_saves_fails_on_missing_include(tmp_path):

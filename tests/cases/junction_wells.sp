@@ -8,5 +8,9 @@ xmna a g vin vin sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
 xmpa vout b a nw sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=5
 .ends stage
 
+.subckt clkgen clk run below ph0 ph1 ph2 ph3 vdd vss
+.ends clkgen
+
 xstage1 vdd vout nwell stage
+xclk clk run below ph0 ph1 ph2 ph3 vdd 0 clkgen
 .end
