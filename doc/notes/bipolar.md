@@ -16,9 +16,24 @@ gets sky130_fd_pr__npn_05v5_W1p00L1p00 instances, with that p-well as base.
 The collector is the n-well net of the PMOS that share a drain or source net
 (well nets left out) with the NMOS of that p-well. Each drain or source net
 of a pfet_g5v0d10v5 gets sky130_fd_pr__pnp_05v5_W3p40L3p40 instances, with
-its n-well as base and VSS as collector. A net on its own well's potential
-gets none. The number of instances is the drawn diffusion area on the net
-over the kit device's emitter area, rounded, and at least one.
+its n-well as base. The PNP collectors of each n-well, so of each stage, are
+placed on a net of their own (QSUB_ and the well's name), which a 0 V source
+(VQSUB_ and the well's name) ties to the subcircuit's ground. The current of
+that source is the stage's substrate current. A net on its own well's
+potential gets none. The number of instances is the drawn diffusion area on
+the net over the kit device's emitter area, rounded, and at least one.
+
+The bipolars are placed in one of two forms, given in the following table.
+
+| Form | MOS junction diodes |
+|------|---------------------|
+| kept | left as extracted, beside the bipolars, so each junction is counted twice |
+| once | ad and pd (as and ps) set to 0 on every drain or source that carries an emitter, because that diode is the bipolar's emitter-base junction |
+
+A terminal that must be zeroed but has no ad, as, pd or ps fails the bench.
+Magic writes all four as plain numbers on each device line
+(`ad=1.45 pd=10.58 as=1.45 ps=10.58`), and a value that cannot be read as
+one fails too.
 
 On today's extracted core this gives 16 NPN and 8 PNP. Each pump node has
 1.45 um2 of n+ and 8.7 um2 of p+, and each boost-gate node has 0.29 um2 of
@@ -26,12 +41,25 @@ n+, so every emitter net takes one instance. The schematic's junction areas
 (30 um2 of p+ on each pump node) would give three PNP a node instead.
 
 `benches/bipolar.py` first drove the core with the stimulus of
-`benches/corecurve.sp` (now with the clock generator, section 2) and holds VOUT at 2.0 and 5.0 V, once on the netlist
-as extracted and once with the bipolars. The row bjt_loss of
-`signoff/pump_core.toml` takes the larger loss of the two points, at most
-5 %. The bench runs 24 cycles and averages the last 4 at a 0.1 ns step. At
-ss_cold these gave each of the four currents of 60 cycles (last 20 averaged,
-50 ps step) within 0.54 %, and the loss within 0.04 points.
+`benches/corecurve.sp` (now with the clock generator, section 2) and holds
+VOUT at 2.0 and 5.0 V. At each point it runs the netlist as extracted, the
+form kept and the form once, two simulations at a time. The bench runs 24
+cycles and averages the last 4 at a 0.1 ns step. At ss_cold these gave each
+of the four currents of 60 cycles (last 20 averaged, 50 ps step) within
+0.54 %, and the loss within 0.04 points. The bench prints the figures of the
+following table.
+
+| Figure | Meaning |
+|--------|---------|
+| iout_2v0_ua, iout_5v0_ua | core current as extracted, uA |
+| iout_2v0_kept_ua, iout_5v0_kept_ua | core current in the form kept, uA |
+| iout_2v0_once_ua, iout_5v0_once_ua | core current in the form once, uA |
+| bjt_loss_kept_pct | larger loss of the two points in the form kept, % |
+| bjt_loss_once_pct | larger loss of the two points in the form once, % |
+| bjt_loss_pct | larger of the two, read by the row bjt_loss (at most 5 %) |
+
+Before commit 9ca7e9a the bench ran the form kept alone, and its figures
+iout_2v0_bjt_ua and iout_5v0_bjt_ua are those of the form kept.
 
 ## 2. Core current
 

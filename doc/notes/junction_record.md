@@ -29,6 +29,17 @@ The run is split into the phases of the following table.
 | rise       | EN rising edge         | VOUT first at 4.9 V    |
 | regulation | VOUT first at 4.9 V    | EN falling edge        |
 | exit       | EN falling edge        | end of the run         |
+| skip       | see below              | see below              |
+
+The skip phase holds the samples of the regulation phase in which the clock
+generator rests. A sample is in it when neither cap phase (PH1, PH2 of the
+clock generator, `xgwabs.ph1` and `xgwabs.ph2` in the supply deck) has been
+above VDD/2 within one clock period before it. The period is 1/fclk of the
+run's corner (30.3 ns at 33 MHz), and the phase nodes are found from the
+clock generator's instance in the simulated deck. The save list
+(`make build/benches/hv_saves.spice`) holds both phases after the 5 V
+device terminals. The skip phase is made of spans, one for each rest that
+outlasts a period.
 
 Each figure is the largest forward bias of its kind over the run or over one
 phase, as given below. None of them has a row.
@@ -39,12 +50,17 @@ phase, as given below. None of them has a row.
 | nplus_fwd_rise_v       | pplus_fwd_rise_v       | rise       |
 | nplus_fwd_regulation_v | pplus_fwd_regulation_v | regulation |
 | nplus_fwd_exit_v       | pplus_fwd_exit_v       | exit       |
+| nplus_fwd_skip_v       | pplus_fwd_skip_v       | skip       |
 
 The start phase has no figure of its own. For each kind and each phase the
 command writes to stderr the worst value and the worst value of each well,
 with the device, the terminal and the time. When VOUT never reaches 4.9 V
-the rise runs to disable and the regulation figures are not printed. A
-missing vector, or a netlist without a device of the kind, fails the figure.
+the rise runs to disable and the regulation figures are not printed. A run
+whose regulation phase holds no skip leaves the skip figures unprinted, and
+says so on stderr (never a zero). The total length of the skip spans is
+written to stderr too. A missing vector, a missing clock frequency
+(`--fclk`, by default `$SIGNOFF_FCLK`), a deck without exactly one clock
+generator, or a netlist without a device of the kind fails the figure.
 
 The results in section 2 come from the earlier record, which covered only
 the n+ junctions in the single figure junction_fwd_v. Its regulation column
