@@ -4,8 +4,9 @@
 * Follows "Design of a Low-Area DC-DC Converter for 1.5 V 256 kb eFlash Memory
 * IPs" (translated title), section 2 and Fig. 4.
 *
-* The 5 V NMOS sit in an isolated p-well tied to VIN inside a deep n-well tied
-* to VOUT. The p-well/deep n-well junction is left to extraction.
+* The 5 V NMOS sit in an isolated p-well inside a deep n-well, both tied to
+* VIN, so a pump node pulled below VIN draws from VIN and not from VOUT. The
+* transfer PMOS sit outside the tub in an n-well of their own on VOUT.
 
 .subckt pump_stage VIN VOUT PH0 PH1 PH2 PH3 VDD VSS
 
@@ -18,36 +19,66 @@ XCA2   A   PA  sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 XCB    B   PB  sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 XCB2   B   PB  sky130_fd_pr__cap_mim_m3_1 w=24.3 l=24.3
 
-* side A, PH1 high pulls PA low
-* The weak second NMOS delays the cap-up edge alone, so the other cap falls
-* soon after this one rises. While both are up the risen node stands over its
-* n-well and the p+ junction's PNP takes charge to the substrate.
-XMA1N  PA1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26                    $ 3 fF phase load, tt
-XMA1P  PA1 PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-+ ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMA2N  PA2 PA1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
-+ ad=0.174 as=0.174 pd=1.78 ps=1.78                    $ weak on purpose: delays cap-up only
-XMA2P  PA2 PA1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* plate state latch, two NOR gates
+* PH2 rising sets A up and B down, PH1 rising sets B up and A down, and the
+* latch holds between them (DA high: A down). XMLB2N is the strong pull-down
+* and XMLA2N the weak one, so the latch comes up with DA high and DB low (A
+* down, B up) before the first phase edge.
+XMLA1N DA  PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
++ ad=0.189 as=0.189 pd=1.88 ps=1.88                    $ 3 fF phase load, tt
+XMLA2N DA  DB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42                    $ weak on purpose: power-up state
+XMLA1P NLA PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
++ ad=0.754 as=0.754 pd=5.78 ps=5.78                    $ series pair, about the NMOS rise at ss_cold
+XMLA2P DA  DB  NLA VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
++ ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMLB1N DB  PH1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
++ ad=0.189 as=0.189 pd=1.88 ps=1.88
+XMLB2N DB  DA  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58                      $ strong on purpose: power-up state
+XMLB1P NLB PH1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
++ ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMLB2P DB  DA  NLB VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
++ ad=0.754 as=0.754 pd=5.78 ps=5.78
+
+* side A plate
+* The NAND lets A fall only once DA is high and plate B stands above its
+* trip, so the rising plate always leads by construction, and the window is
+* this NAND, one inverter and the last stage, which track the corners.
+XMA1N  PA1 DA  NA1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58                      $ series pair, short window
+XMA1M  NA1 PB  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA1P  PA1 DA  VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
++ ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMA1Q  PA1 PB  VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
++ ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMA2N  PA2 PA1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2P  PA2 PA1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4
++ ad=4.64 as=4.64 pd=33.16 ps=33.16                    $ fast rise of PA2: fast fall of PA
 XMA3N  PA  PA2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8
 + ad=5.8 as=5.8 pd=40.58 ps=40.58                      $ 2 pF edge near 1 ns at ss_cold
-XMA3P  PA  PA2 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16
-+ ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMA3P  PA  PA2 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8
++ ad=6.96 as=6.96 pd=49.16 ps=49.16                    $ rise no longer in the window
 
-* side B, PH2 high pulls PB low
-XMB1N  PB1 PH2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMB1P  PB1 PH2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
-+ ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMB2N  PB2 PB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15
-+ ad=0.174 as=0.174 pd=1.78 ps=1.78
-XMB2P  PB2 PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* side B plate
+XMB1N  PB1 DB  NB1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB1M  NB1 PA  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB1P  PB1 DB  VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
++ ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMB1Q  PB1 PA  VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
++ ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMB2N  PB2 PB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2P  PB2 PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4
++ ad=4.64 as=4.64 pd=33.16 ps=33.16
 XMB3N  PB  PB2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMB3P  PB  PB2 VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=16
-+ ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMB3P  PB  PB2 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8
++ ad=6.96 as=6.96 pd=49.16 ps=49.16
 
 * ----------------------------------------------------------------------------
 * Boost clocks for the precharge gates
