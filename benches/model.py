@@ -49,7 +49,8 @@ def initial_conditions(netlist, vdd, vhold):
     return ".ic " + "\n+ ".join(f"v({name})={value:.4f}" for name, value in nodes.items())
 
 
-def deck(header, netlist_path, vdd, fclk, vhold, cycles=CYCLES, average=AVERAGE, step=STEP):
+def deck(header, netlist_path, vdd, fclk, vhold, cycles=CYCLES, average=AVERAGE, step=STEP,
+         saves=(), raw=None):
     with open(netlist_path) as f:
         netlist = f.read()
     period = 1.0 / fclk
@@ -87,11 +88,12 @@ CWPH2  PH2  VSS 10f    $ wire load, estimate: 50 um of metal2 to the core, whose
 CWPH3  PH3  VSS 10f    $ wire load, estimate: 50 um of metal2 to the core, whose own lines are extracted
 
 {initial_conditions(netlist, vdd, vhold)}
-.save i(vout) i(vsup)
+.save i(vout) i(vsup){"".join(f" v({node})" for node in saves)}
 .tran {step:.4g} {t_stop:.6g}
 
 .control
 run
+{f"write {raw}" if raw else ""}
 meas tran iout_avg avg i(vout) from={t_average:.6g} to={t_stop:.6g}
 meas tran isup_avg avg i(vsup) from={t_average:.6g} to={t_stop:.6g}
 meas tran ibefore_avg avg i(vout) from={t_before:.6g} to={t_average:.6g}

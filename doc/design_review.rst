@@ -9,7 +9,8 @@ The table below lists the faults found in the plan before design work, each with
 case, the fix taken into the plan, and the bench or row that covers it. R1 to R9 come from the
 first review and S1 from a second reading of the plan. T1 to T5 come from the review of the plan's
 second round, after the first cut missed the rise at ss_cold, and U1 to U5 from the review of its
-third round (junctions, every block drawn, margins). "Not yet covered" names the part
+third round (junctions, every block drawn, margins). W3 to W5 come from the review of its
+fourth round (the cap edges with the parasitic bipolars). "Not yet covered" names the part
 that will cover a finding, and that part stands in ``signoff/pending`` until it is built. Rows
 named here without a configuration are in ``signoff/gwabs.toml``.
 
@@ -198,6 +199,35 @@ named here without a configuration are in ``signoff/gwabs.toml``.
      - The bipolar row runs at its two binding corners only. One extracted typical supply run
        was timed first.
      - Wall and CPU time of the clean-clone CI run (``doc/notes/supply_run_time.md``).
+   * - W3
+     - serious
+     - ss_hot, 1.35 V, VOUT 2.0 V, each junction counted once: ideal phases with a 0.2 ns window
+       still lost 29 % (67.0 against 94.8 uA), and stage 1's PNP collectors carried 274 uA
+       against about 1 uA in each other stage, so no window reaches that loss.
+     - Stage 1 was traced at ss_hot first. A node pulled below VIN fired the NPN into the tub,
+       which was on the stage output, and the sagging output left the risen node forward over
+       its n-well. The tub is now tied to VIN and the transfer PMOS have an n-well of their own.
+     - Trace, cause and fix in ``doc/notes/pump_stage1_ss_hot.md`` (loss 32.4 % with the tub on
+       the output and 5.7 % on VIN, schematic, form once); row bjt_loss (``bipolar`` bench,
+       both forms); ``make bipolar`` at ss_hot in both forms (``doc/notes/bipolar.md``).
+   * - W4
+     - moderate
+     - The p+ junction at the cap edge includes the transfer's own drain-source drop, so a
+       shorter window cannot hold it within 0.4 V. Lifting 2.4 pF by 1.24 V in about 1 ns
+       through a W/L of 100 with under 1 V of overdrive needs several hundred millivolts.
+     - The window change is judged by bjt_loss and the rise, and the 0.4 V aim stays unmet
+       with this reasoning.
+     - Junction record of the supply runs, per phase; item pplus_junction in
+       ``signoff/pending``.
+   * - W5
+     - moderate
+     - At rest between skipped cycles the up node is not tied to the output through its
+       transfer PMOS, which has about 0.9 V of gate drive against a threshold near 1.1 V at
+       ss_cold, so in stages 1 to 3 the node stays forward through the skip. The stage bench,
+       with no next stage, would show the rest clean.
+     - The rest is judged on the core, stage by stage, in the supply run.
+     - Skip phase of the supply run's junction record, per stage
+       (``doc/notes/junction_record.md``).
 
 
 2. Review of the stage change

@@ -155,27 +155,13 @@ def emitters(fets):
     return areas
 
 
-def tub_collectors(nfets, pfets, wells):
+def tub_collectors(nfets):
     """Return {p-well net: tub net} for the NMOS in isolated p-wells.
 
-    A p-well's NMOS and the PMOS that share a drain or source net with them
-    sit in one deep n-well, whose net is that of the PMOS n-well. Well nets are
-    left out of the match, because each is the supply of a stage and the
-    stages beside it share it.
+    Every stage taps its deep n-well tub and the p-well inside it to one net
+    (VIN), so each NPN's collector is its own base net.
     """
-    collectors = {}
-    for pwell in sorted({fet.body for fet in nfets}):
-        nets = {net for fet in nfets if fet.body == pwell
-                for net in (fet.drain, fet.source)} - wells
-        tubs = sorted({fet.body for fet in pfets if fet.drain in nets or fet.source in nets})
-        if not tubs:
-            raise BipolarError(f"p-well {pwell}: no pfet_g5v0d10v5 shares a drain or source "
-                               f"net with its NMOS, so its tub's net is unknown")
-        if len(tubs) > 1:
-            raise BipolarError(f"p-well {pwell}: its NMOS share nets with PMOS in "
-                               f"{len(tubs)} n-wells ({', '.join(tubs)})")
-        collectors[pwell] = tubs[0]
-    return collectors
+    return {fet.body: fet.body for fet in nfets}
 
 
 def substrate_nets(pfets, taken, nets):
@@ -196,7 +182,7 @@ def substrate_nets(pfets, taken, nets):
 def bipolar_lines(fets, ground, taken, nets=frozenset()):
     """Return the instance lines of the NPN and PNP under fets and their collector sources."""
     nfets, pfets = emitter_fets(fets)
-    collectors = tub_collectors(nfets, pfets, {fet.body for fet in fets})
+    collectors = tub_collectors(nfets)
     substrate = substrate_nets(pfets, taken, nets)
     lines = []
 

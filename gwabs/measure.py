@@ -514,6 +514,66 @@ def supply_figures(vectors, devices, enable, disable, notes=None, sink=None, cap
 
 
 # ============================================================================
+# Plates
+# ============================================================================
+
+def level_crossings(time, values, level):
+    """Return (rises, falls), the interpolated times at which values cross level."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float) - level
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError(f"{len(time)} times against {len(values)} values")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("a plate sample is not finite")
+    above = values >= 0
+    index = np.flatnonzero(above[:-1] != above[1:])
+    fraction = -values[index] / (values[index + 1] - values[index])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    rising = above[index + 1]
+    return times[rising], times[~rising]
+
+
+def plate_windows(time, first, second, level, reach):
+    """Return the windows of one stage's plates, s.
+
+    Each fall of a plate is paired with the other plate's rise nearest to it,
+    which must lie within reach, and its window is the fall's time less the
+    rise's, so a falling plate that leads gives a negative window.
+    """
+    windows = []
+    for rising, falling in ((first, second), (second, first)):
+        rises, _ = level_crossings(time, rising, level)
+        _, falls = level_crossings(time, falling, level)
+        for fall in falls:
+            if not len(rises):
+                raise MeasureError(f"plate fall at {fall:.6g} s with no rise of the other")
+            rise = rises[np.argmin(np.abs(rises - fall))]
+            if abs(fall - rise) > reach:
+                raise MeasureError(f"plate fall at {fall:.6g} s is {abs(fall - rise):.3g} s "
+                                   f"from the other plate's nearest rise")
+            windows.append(float(fall - rise))
+    if not windows:
+        raise MeasureError("no plate fall")
+    return windows
+
+
+def both_low(time, first, second, level):
+    """Return the longest span in which both plates stand below level, s."""
+    time = np.asarray(time, dtype=float)
+    events = [time[0], time[-1]]
+    for values in (first, second):
+        events.extend(np.concatenate(level_crossings(time, values, level)))
+    events = np.unique(events)
+    middle = 0.5 * (events[1:] + events[:-1])
+    low = (np.interp(middle, time, first) < level) & (np.interp(middle, time, second) < level)
+    longest = span = 0.0
+    for inside, width in zip(low, np.diff(events)):
+        span = span + width if inside else 0.0
+        longest = max(longest, span)
+    return longest
+
+
+# ============================================================================
 # Command line
 # ============================================================================
 

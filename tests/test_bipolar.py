@@ -48,7 +48,7 @@ def load_bench():
 
 def test_two_devices_known_pins():
     assert added(case("bipolar_two_devices.spice")) == [
-        (("VOUT", "VIN", "a", "VSS"), NPN),
+        (("VIN", "VIN", "a", "VSS"), NPN),
         (("QSUB_VOUT", "VOUT", "a"), PNP),
     ]
     assert added(case("bipolar_two_devices.spice"), kind="VQ") == [(("QSUB_VOUT", "VSS"), "0")]
@@ -56,8 +56,8 @@ def test_two_devices_known_pins():
 
 def test_areas_give_one_and_three_emitters():
     instances = added(case("bipolar_areas.spice"))
-    assert instances.count((("VOUT", "VIN", "a", "VSS"), NPN)) == 3
-    assert instances.count((("VOUT", "VIN", "g2", "VSS"), NPN)) == 1
+    assert instances.count((("VIN", "VIN", "a", "VSS"), NPN)) == 3
+    assert instances.count((("VIN", "VIN", "g2", "VSS"), NPN)) == 1
     assert instances.count((("QSUB_VOUT", "VOUT", "a"), PNP)) == 3
     assert instances.count((("QSUB_VOUT", "VOUT", "g2"), PNP)) == 1
     assert len(instances) == 8
@@ -75,19 +75,19 @@ def test_net_on_its_body_gets_none():
     assert "VIN" not in emitters and "VOUT" not in emitters
 
 
-def test_separate_well_is_base_and_collector():
+def test_separate_well_is_pnp_base():
     assert sorted(added(case("bipolar_separate_well.spice"))) == sorted([
-        (("NW", "VIN", "a", "VSS"), NPN),
+        (("VIN", "VIN", "a", "VSS"), NPN),
         (("QSUB_NW", "NW", "a"), PNP),
         (("QSUB_NW", "NW", "VOUT"), PNP),
     ])
 
 
-def test_tub_found_past_a_shared_well_net():
+def test_tub_on_its_pwell_net():
     assert sorted(added(case("bipolar_two_stages.spice"))) == sorted([
-        (("V1", "VIN", "a1", "VSS"), NPN),
-        (("V2", "PW2", "a2", "VSS"), NPN),
-        (("V2", "PW2", "V1", "VSS"), NPN),
+        (("VIN", "VIN", "a1", "VSS"), NPN),
+        (("PW2", "PW2", "a2", "VSS"), NPN),
+        (("PW2", "PW2", "V1", "VSS"), NPN),
         (("QSUB_V1", "V1", "a1"), PNP),
         (("QSUB_V2", "V2", "a2"), PNP),
     ])
@@ -198,16 +198,6 @@ def test_empty_netlist_fails(text):
 def test_thin_devices_only_fail():
     with pytest.raises(BipolarError, match="no g5v0d10v5"):
         bipolar.add_bipolars(case("bipolar_thin_only.spice"))
-
-
-def test_missing_collector_fails():
-    with pytest.raises(BipolarError, match="tub"):
-        bipolar.add_bipolars(case("bipolar_no_tub.spice"))
-
-
-def test_two_tubs_fail():
-    with pytest.raises(BipolarError, match="2 n-wells"):
-        bipolar.add_bipolars(case("bipolar_two_tubs.spice"))
 
 
 def test_three_pin_device_fails():

@@ -905,3 +905,91 @@ def test_saves_fails_on_missing_include(tmp_path):
                             cwd=ROOT, capture_output=True, text=True, check=False)
     assert result.returncode != 0 and not result.stdout
     assert "saves.spice" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Plates
+# ----------------------------------------------------------------------------
+PLATE_STEP = 10e-12
+
+
+def plate(edges, start_high, stop=40e-9, slope=0.2e-9):
+    """Return (time, values) of a 0 to 1 V plate toggling at edges (s)."""
+    time = np.arange(0.0, stop, PLATE_STEP)
+    level = 1.0 if start_high else 0.0
+    values = np.full_like(time, level)
+    for edge in edges:
+        target = 1.0 - level
+        ramp = np.clip((time - edge) / slope + 0.5, 0.0, 1.0)
+        values = np.where(time >= edge - slope / 2, level + (target - level) * ramp, values)
+        level = target
+    return time, values
+
+
+def test_level_crossings_known_edges():
+    time, values = plate([10e-9, 20e-9], start_high=False)
+    rises, falls = measure.level_crossings(time, values, 0.5)
+    assert rises == pytest.approx([10e-9], abs=1e-12)
+    assert falls == pytest.approx([20e-9], abs=1e-12)
+
+
+def test_plate_windows_rising_plate_leads():
+    time, first = plate([10e-9, 30e-9], start_high=False)
+    _, second = plate([10.3e-9, 29.9e-9], start_high=True)
+    windows = measure.plate_windows(time, first, second, 0.5, 2e-9)
+    assert sorted(windows) == pytest.approx([0.1e-9, 0.3e-9], abs=2e-12)
+
+
+def test_plate_windows_falling_plate_leads_is_negative():
+    time, first = plate([10e-9], start_high=False)
+    _, second = plate([9.6e-9], start_high=True)
+    assert measure.plate_windows(time, first, second, 0.5, 2e-9) == pytest.approx([-0.4e-9],
+                                                                                  abs=2e-12)
+
+
+def test_plate_windows_either_order_of_plates():
+    time, first = plate([10e-9, 30e-9], start_high=False)
+    _, second = plate([10.5e-9, 29.8e-9], start_high=True)
+    forward = measure.plate_windows(time, first, second, 0.5, 2e-9)
+    backward = measure.plate_windows(time, second, first, 0.5, 2e-9)
+    assert max(forward) == max(backward) == pytest.approx(0.5e-9, abs=2e-12)
+    assert min(forward) == min(backward) == pytest.approx(0.2e-9, abs=2e-12)
+
+
+def test_plate_windows_fall_without_near_rise_fails():
+    time, first = plate([10e-9], start_high=False)
+    _, second = plate([25e-9], start_high=True)
+    with pytest.raises(MeasureError, match="nearest rise"):
+        measure.plate_windows(time, first, second, 0.5, 2e-9)
+
+
+def test_plate_windows_without_edges_fails():
+    time, first = plate([], start_high=False)
+    _, second = plate([], start_high=True)
+    with pytest.raises(MeasureError, match="no plate fall"):
+        measure.plate_windows(time, first, second, 0.5, 2e-9)
+
+
+def test_both_low_known_span_in_either_order():
+    time, first = plate([10e-9, 30e-9], start_high=True)
+    _, second = plate([10.6e-9, 31e-9], start_high=False)
+    assert measure.both_low(time, first, second, 0.5) == pytest.approx(0.6e-9, abs=2e-12)
+    assert measure.both_low(time, second, first, 0.5) == pytest.approx(0.6e-9, abs=2e-12)
+
+
+def test_both_low_zero_when_rising_plate_leads():
+    time, first = plate([10e-9], start_high=False)
+    _, second = plate([10.3e-9], start_high=True)
+    assert measure.both_low(time, first, second, 0.5) == 0.0
+
+
+def test_plate_measures_fail_on_garbled_samples():
+    time, first = plate([10e-9], start_high=False)
+    _, second = plate([10.3e-9], start_high=True)
+    second[100] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.plate_windows(time, first, second, 0.5, 2e-9)
+    with pytest.raises(MeasureError, match="not finite"):
+        measure.both_low(time, first, second, 0.5)
+    with pytest.raises(MeasureError, match="times against"):
+        measure.level_crossings(time, first[:-5], 0.5)

@@ -2,19 +2,22 @@
 
 ## 1. Bench
 
-Each pump stage's 5 V NMOS sit in an isolated p-well on the stage's VIN
-inside a deep n-well on its VOUT, and the transfer PMOS sit in an n-well in
-the same deep n-well. Every n+ diffusion in such a p-well is the emitter of a
-vertical NPN whose collector is the deep n-well, and every p+ diffusion of a
-5 V PMOS is the emitter of a vertical PNP into the substrate. Neither the
+Each pump stage's 5 V NMOS sit in an isolated p-well inside a deep n-well,
+both tied to the stage's VIN, and the transfer PMOS sit outside it in an
+n-well of their own on the stage's VOUT. Every n+ diffusion in such a p-well
+is the emitter of a vertical NPN whose collector is the deep n-well, and
+every p+ diffusion of a 5 V PMOS is the emitter of a vertical PNP into the
+substrate. Neither the
 schematic nor the extraction holds these bipolars
 (`junction_record.md` gives the forward bias that drives them).
 
 `gwabs/bipolar.py` adds the kit's bipolars to the extracted core netlist.
 Each drain or source net of an nfet_g5v0d10v5 in a p-well other than ground
 gets sky130_fd_pr__npn_05v5_W1p00L1p00 instances, with that p-well as base.
-The collector is the n-well net of the PMOS that share a drain or source net
-(well nets left out) with the NMOS of that p-well. Each drain or source net
+The collector is the p-well's own net, because every stage taps its tub and
+its p-well to VIN. Before commit 58ca56e the tub was on the stage's VOUT and
+the bench took the collector from the n-well of the PMOS that share a drain
+or source net with the NMOS. Each drain or source net
 of a pfet_g5v0d10v5 gets sky130_fd_pr__pnp_05v5_W3p40L3p40 instances, with
 its n-well as base. The PNP collectors of each n-well, so of each stage, are
 placed on a net of their own (QSUB_ and the well's name), which a 0 V source

@@ -3,15 +3,17 @@
 ## 1. Record
 
 Each pump stage's 5 V NMOS sit in a p-well on the stage's VIN inside a deep
-n-well on its VOUT. Each half-cycle pulls a pump node down by VDD from the
-stage's output level before its precharge turns on, so the node falls below
-VIN by about VDD minus the stage's lift. The n+ drain of the precharge NMOS is
-then forward-biased into the p-well. With the deep n-well on the stage output
-this junction is the emitter of a vertical NPN whose collector returns charge
-from the output. The schematic models only the drain diode, and extraction
-adds none of the NPN.
+n-well, which is tied to VIN too since commit 58ca56e (before, it was on the
+stage's VOUT). Each half-cycle pulls a pump node down by VDD from the stage's
+output level before its precharge turns on, so the node falls below VIN by
+about VDD minus the stage's lift. The n+ drain of the precharge NMOS is then
+forward-biased into the p-well. This junction is the emitter of a vertical
+NPN whose collector, the deep n-well, now returns its charge from VIN (with
+the tub on VOUT it drew it from the stage output,
+`pump_stage1_ss_hot.md`). The schematic models only the drain diode, and
+extraction adds none of the NPN.
 
-The stage's 5 V PMOS sit in an n-well on the stage output. While the transfer
+The stage's 5 V PMOS sit in an n-well of their own on the stage output. While the transfer
 PMOS passes charge from a pump node to VOUT, its p+ source on the pump node
 stands above that well by the drop across the channel. This junction is the
 emitter of a vertical PNP whose collector is the substrate.
