@@ -5,28 +5,54 @@
 The core is drawn by `layout/pump_core.py` (gdstk 1.0.2), which writes
 `build/gds/pump_core.gds` with top cell `pump_core`. Every device is drawn by the
 script from rectangles, and every size sits in a named constant at the top of the
-script. The four stages stand in a row, stage 1 on the left. Side A of a stage fills its upper half. Side B is
-the same cell turned 180 degrees about the stage centre, so every device and wire
-of side A has a twin of equal length on side B. The cross-coupled gate wires
-(MPA to B, MRA to GB, and their twins) then run side by side instead of crossing.
+script. The four stages stand in a row, stage 1 on the left. Side A of a stage
+fills its upper half. Side B is a second half cell turned 180 degrees about the
+stage centre. The two half cells come from one function and differ only in the
+latch pull-down driven by the other side's latch node (XMLA2N of 0.42 um on
+side A, XMLB2N of 2.0 um on side B). That NMOS hangs from the row line, so only
+its lower edge moves, and every other device and wire of side A has a twin of
+equal length on side B.
 
 From the stage centre outwards each half holds the following bands.
 
 | Band | Height from the centre (um) | Contents |
 |---|---|---|
-| Deep n-well tub | 0 to 9.0 | MPA, MNA and MRA of the half, VIN and VOUT taps |
-| Phase lines | 11.2 to 12.8 | two met3 lines (PH0 and PH1 above, PH3 and PH2 below) |
+| Tub and transfer PMOS | 0 to 10.4 | half of the deep n-well tub, one transfer PMOS in its own n-well, all under hvi |
+| Phase lines | 11.2 to 12.8 | two met3 lines (PH0 and PH2 above, PH3 and PH1 below) |
+| Cross-wire channel | 13.15 to 14.25 | two met3 tracks under the VSS rail |
 | Driver row | 13.3 to 24.8 | VSS rail, NMOS, PMOS in a VDD n-well, VDD rail |
-| Capacitors | 26.0 to 48.8 | two pump cap units on one bottom plate, the boost cap |
+| Capacitors | 26.0 to 50.7 | two pump cap units on one bottom plate, the boost cap |
 
-The bottom plates (met3) lie over bare substrate. No metal2 is drawn under any
-MIM cap or bottom plate, which a gdstk boolean of the built GDS confirms (0 um2).
-Each driver chain drops its output on met3 straight into its bottom plate. The
-top plates (met4) come down to the tub on 1 um met4 straps that cross the driver
-row between the two chains. The two reservoir units of V1, V2 and V3 stand
-between stages in the capacitor bands, with their top plates tied by a met4
-strap to the stage chain. The chain runs on met4 along the centre line from
-VDD through the four tubs to VOUT.
+The plate driver of a side sits in the row under its pump cap, from 10.7 um
+left of the stage centre to 7.2 um right of it, in this order: the latch NOR
+(the phase input, then the other side's latch node), the NAND (this side's
+latch node, then the other plate), and the two inverters to the plate. Each
+gate column is an NMOS below the row line and a PMOS above it with joined gates.
+The NAND's series node runs in li under its NMOS, where the VSS straps cross it
+on met1. The boost chain sits under the boost cap.
+
+The halves exchange four nets: the two latch nodes and the two plates. Each
+half draws the two wires into it, from the gate link of its latch input and of
+its NAND's plate input. Each wire drops on met2 through the centre band to the
+other half's channel, runs along it on met3 and drops again into the other
+row, onto the NAND's latch-node gate link or onto the output stack of the last
+inverter. Turned by 180 degrees, the other half's wires land in this half in
+the same way, so the wires are equal in pairs. Each transfer PMOS gate runs on
+met2 to the height of the other pump node's landing and then on met3 straight
+into it.
+
+The bottom plates (met3) lie over bare substrate. No metal2, metal1, li,
+diffusion, tap or well is drawn under any MIM cap or bottom plate,
+which a gdstk boolean of the built GDS confirms (0 um2 each). Each plate driver
+drops its output on met3 straight into its bottom plate. The top plates (met4)
+come down on 1 um met4 straps. The pump node's strap crosses the driver row just
+left of the plate driver. The boost node's strap runs along the caps' lower edge
+and crosses the row over the plate driver's first inverter. The two reservoir units
+of V1, V2 and V3 stand between stages in the capacitor bands, with their top
+plates tied by a met4 strap to the stage chain. The chain runs on met4 along
+the centre line between stages. In a stage, VIN comes in 1.8 um above the
+centre line to the tub, and VOUT leaves on the centre line, which passes over
+both transfer PMOS wells and lands on each of their VOUT rings.
 
 The ports are labelled in the top cell as listed below.
 
@@ -34,65 +60,76 @@ The ports are labelled in the top cell as listed below.
 |---|---|---|
 | VDD | met2 | supply strap at the left edge, feeding both VDD rails and stage 1's VIN |
 | VSS | met2 | supply strap at the left edge, feeding both VSS rails |
-| PH0, PH1 | met3 | upper phase lines, left end |
-| PH2, PH3 | met3 | lower phase lines, left end |
+| PH0, PH2 | met3 | upper phase lines, left end |
+| PH1, PH3 | met3 | lower phase lines, left end |
 | VOUT | met4 | chain at the right edge |
 
 Each phase line is equal in length and layer and has one drop of the same shape
-in every stage. PH1 and PH2 are twins, and so are PH0 and PH3.
-
-The pump cap, boost cap and reservoir sides are constants of the script, and the
-floorplan follows them. The pump cap unit grew from 22.4 to 24.3 um with no
-other change to the script.
+in every stage. Side A's latch takes PH2 from the upper pump line, and side B's
+takes PH1 from the lower one. PH1 and PH2 are twins, and so are PH0 and PH3.
+Each of the four cross wires of a stage crosses all four phase lines.
 
 ## 2. Wells and guard rings
 
-Each stage has one deep n-well of 23.0 by 18.0 um. An n-well covers it and
-reaches 0.4 um beyond it, with an opening of 7.2 by 15.6 um in the middle that
-holds the four 5 V NMOS in an isolated p-well. The opening lies at least 1.2 um
-inside the deep n-well edge. The transfer PMOS sit in the n-well on either side of the
-opening. The whole tub is under hvi, 1.0 um beyond the deep n-well.
+Each stage has one deep n-well of 9.6 by 18.0 um at its centre. An n-well
+covers it and reaches 0.4 um beyond it, with an opening of 7.2 by 15.6 um that
+holds the four 5 V NMOS (MNA, MRA and their twins) in an isolated p-well. The
+opening lies 1.2 um inside the deep n-well edge. The n-well ring, the deep
+n-well and the p-well are all on the stage's VIN, joined by one met1 bar across
+both tap rings on the centre line.
+
+Each transfer PMOS sits in an n-well of its own on VOUT, 7.54 by 15.42 um,
+MPA to the left of the tub and MPB, turned with side B, to the right. A p+ ring
+on VSS stands between each PMOS well and the tub and is strapped on met1 to
+the VSS rail of its half at two places. One hvi rectangle of 37.4 by 20.8 um
+covers the tub, both PMOS wells and both guard rings.
 
 The wells and their taps are listed below.
 
 | Region | Well | Tap | Net |
 |---|---|---|---|
-| Tub ring and transfer PMOS | n-well over deep n-well | n+ ring on the deep n-well edge | stage VOUT |
+| Tub ring | n-well over the deep n-well edge | n+ ring on the deep n-well edge | stage VIN |
 | 5 V NMOS | isolated p-well | p+ ring 0.5 um inside the opening | stage VIN |
+| Transfer PMOS | own n-well, one a side | n+ ring round the device | stage VOUT |
+| Guard | substrate | p+ ring round each PMOS n-well, 0.8 um outside its n+ ring | VSS |
 | Driver NMOS | substrate | p+ strip under each VSS rail | VSS |
 | Driver PMOS | n-well strip along the row | n+ strip under each VDD rail | VDD |
 
-The n+ and p+ rings are 1.29 um apart at the closest (0.76 um needed), and the
-driver n-wells lie 9.2 um from the deep n-wells (4.5 um needed). Deep n-wells of
-neighbouring stages are 67.6 um apart. Every diffusion lies within 7 um of a tap
-of its own well (15 um allowed).
+Each PMOS n-well lies 4.56 um from the deep n-well. Magic's full rules ask
+4.5 um (nwell.7) from any n-well that does not surround the deep n-well,
+whatever its net, and the KLayout deck has no such rule. The guard ring lies
+0.8 um from the n+ VOUT ring (0.76 um needed) and 0.4 um from the PMOS n-well
+(0.13 um needed). In the tub the n+ and p+ rings are 1.29 um apart. The driver
+n-wells lie 9.2 um from the deep n-wells, and deep n-wells of neighbouring
+stages are 84.8 um apart.
 
 ## 3. Extracted figures
 
-The figures below come from the extracted layout with pump caps of two
-24.3 um units a side (2.39 pF nominal), in the run of
-`signoff run signoff/pump_core.toml` on 2026-12-23 (all four corners). The
+The figures below come from `signoff run signoff/pump_core.toml -j 3` on
+commit cbc1a34, which ended SIGNOFF PASS. The area is the LVS figure, and the
 capacitances are read from the netlist that its pex check writes
 (`build/signoff/pump_core/netlists/pump_core.spice`, Magic, capacitance only).
 
 | Figure | Value |
 |---|---|
 | Core area | 36,098 um2 |
-| Wiring capacitance, whole core | 3,094 fF (3,089 fF with the weak driver NMOS, below) |
-| Top plate of one pump cap to all other nets except its own bottom plate | 24.8 fF, 1.0% of 2.39 pF (budget 8%) |
-| Bottom plate of one pump cap to all other nets except its own top plate | 38.4 fF, 1.6% of 2.39 pF (budget 3%) |
+| Wiring capacitance, whole core | 3,163 fF |
+| Top plate of one pump cap to all other nets except its own bottom plate | 27.5 fF, 1.15 % of 2.39 pF (budget 8 %) |
+| Bottom plate of one pump cap to all other nets except its own top plate | 39.5 fF, 1.65 % of 2.39 pF (budget 3 %) |
 | Between the plates of one pump cap, beside the MIM device | 102.3 fF |
-| Boost cap top plate (GA), all its wiring | 35.7 fF |
-| Each of V1, V2, V3 | 216.4 fF |
-| PH0 and PH3 | 54.0 fF each |
-| PH1 and PH2 | 57.8 fF each |
+| Boost cap top plate (GA), all its wiring | 36.6 fF |
+| Latch nodes DA and DB | 10.1 and 10.5 fF |
+| Each of V1, V2, V3 | 191.4 fF |
+| PH0 and PH3 | 55.0 fF each |
+| PH1 and PH2 | 61.9 fF each |
 
-The four stages agree within 0.3 fF on every plate. The 102.3 fF between the
-plates is Magic's overlap and fringe of met4 and capm over the met3 plate. It
-is in parallel with the pump cap, so it adds to the pumped charge and is
+The eight half stages agree within 0.3 fF on every plate. The 102.3 fF between
+the plates is Magic's overlap and fringe of met4 and capm over the met3 plate.
+It is in parallel with the pump cap, so it adds to the pumped charge and is
 counted in neither budget. Counted against the top plate anyway, the top plate
-would stand at 5.3%. PH1 and PH2 carry 3.8 fF more than PH0 and PH3, mostly
-because they run nearer the VSS rail.
+would stand at 5.4 %. PH1 and PH2 carry 6.9 fF more than PH0 and PH3, mostly
+their coupling to the latch nodes (1.7 fF a stage) and to the VSS rail, which
+they run nearer.
 
 The core bench (`benches/core.sp`, ideal phases through kit buffers) on the
 extracted core gave the currents below into VOUT held at 5.0 V, in the same
@@ -100,46 +137,37 @@ run.
 
 | Corner | iout_ua | ivdd_ua |
 |---|---|---|
-| tt | 83.00 | 538.0 |
-| ss_cold | 38.25 | 304.6 |
-| ss_hot | 48.67 | 358.2 |
-| ff_cold | 121.79 | 739.4 |
+| tt | 82.78 | 546.2 |
+| ss_cold | 37.40 | 308.5 |
+| ss_hot | 48.60 | 366.8 |
+| ff_cold | 121.32 | 754.8 |
 
 The row core_current (at least 20 uA at 5.0 V) is met at every corner, worst
-38.25 uA at ss_cold. The current at other VOUT comes from `corecurve`
-(`signoff sim signoff/gwabs.toml corecurve --corner ss_cold`, extracted core):
-82.4, 69.0, 53.5, 45.8, 38.2 and 29.8 uA at 2.0, 3.0, 4.0, 4.5, 5.0 and 5.5 V.
-The schematic's former wire-load estimates (80 fF from each top plate to VSS)
-were about three times the extracted figure.
-
-The checks took the times below in the same run on this 8-core machine.
+37.40 uA at ss_cold. Both planted faults were caught in the same run:
+driver_polarity by core_current (-15.25 to -0.02 uA over the corners) and
+phase_drop_via by lvs. The checks took the times below.
 
 | Check | Time (s) |
 |---|---|
-| drc (KLayout deck and Magic full rules) | 11 |
+| drc (KLayout deck and Magic full rules) | 7 |
 | lvs (Magic and netgen) | 3 |
 | pex | 3 |
-| spec (core bench, four corners at once) | 164 |
-| faults (both, each corner at once) | 160 |
+| spec (core bench, four corners, three at once) | 94 |
+| faults (both) | 144 |
 
 Not run here: mismatch, antenna and density rules (signoff leaves them out for
 this cell).
 
-The second inverter's NMOS of each bottom-plate driver was later cut from two
-2.0 um fingers to one 0.6 um finger, to delay the cap-up edge
-(`pump_junctions.md`). `signoff run signoff/pump_core.toml --only drc,lvs,pex`
-on that layout was clean, the area stayed 36,098 um2, and the plate figures
-read from its pex netlist as above (top plate 24.8 fF or 1.0 %, bottom plate
-38.4 fF or 1.6 %, in all eight half stages within 0.3 fF). The whole core's
-wiring capacitance fell to 3,089 fF. `doc/pump_core_layout.png` was drawn again
-from that layout.
+The fault `tests/faults/plate_gap_edge.patch` turns stage 2 back to the
+gap-timed driver of three inverters a side. Its upper half takes PH1 from the
+lower pump line, so its phase drop runs down through the centre band beside
+the tub. On a copy with the patch applied, `make layout` and
+`signoff run signoff/pump_core.toml --only lvs,drc` passed (170 devices).
 
 ## 4. Failures met while drawing
 
-The first full layout failed met1 spacing in both DRC decks at two places in
-every half stage. The met1 pad of a via stack sat 0.075 to 0.11 um from a
-source or drain strip of the same net, leaving a notch. The driver output stack
-stood on the middle strip of MA3, which is a source strip, and the pump node
-landing stood between two strips of MPA. The script now centres each output
-stack on the drain strip nearest the middle of the inverter, and lands the pump
-node on an MPA source strip.
+The first draft failed met3 spacing in both DRC decks (m3.2 in KLayout, met3.2
+in Magic) at the pump node landing of every half stage. The transfer gate wire
+of the other side ran 0.65 um above the landing and turned down into its via
+pad, which left a 0.25 um notch between the wire and the pad. The wire now
+runs at the landing's own height straight into the pad.
