@@ -45,9 +45,9 @@ XMLB2P DB  DA  NLB VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
 * The NAND lets A fall only once DA is high and plate B stands above its
 * trip, so the rising plate always leads by construction, and the window is
 * this NAND, one inverter and the last stage, which track the corners.
-XMA1N  PA1 DA  NA1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
+XMA1N  PA1 DA  NA1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4
 + ad=2.32 as=2.32 pd=16.58 ps=16.58                    $ wide series pair: trip near VDD/2, short window
-XMA1M  NA1 PB  VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
+XMA1M  NA1 PB  VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMA1P  PA1 DA  VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
 + ad=0.754 as=0.754 pd=5.78 ps=5.78
@@ -55,7 +55,7 @@ XMA1Q  PA1 PB  VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
 + ad=0.754 as=0.754 pd=5.78 ps=5.78
 XMA2N  PA2 PA1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA2P  PA2 PA1 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4
+XMA2P  PA2 PA1 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5
 + ad=5.8 as=5.8 pd=41.16 ps=41.16                      $ fast rise of PA2: fast fall of PA
 XMA3N  PA  PA2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8
 + ad=5.8 as=5.8 pd=40.58 ps=40.58                      $ 2 pF edge near 1 ns at ss_cold
@@ -63,9 +63,9 @@ XMA3P  PA  PA2 VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=8
 + ad=6.96 as=6.96 pd=49.16 ps=49.16                    $ rise no longer in the window
 
 * side B plate
-XMB1N  PB1 DB  NB1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
+XMB1N  PB1 DB  NB1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB1M  NB1 PA  VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
+XMB1M  NB1 PA  VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB1P  PB1 DB  VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
 + ad=0.754 as=0.754 pd=5.78 ps=5.78
@@ -73,7 +73,7 @@ XMB1Q  PB1 PA  VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
 + ad=0.754 as=0.754 pd=5.78 ps=5.78
 XMB2N  PB2 PB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2P  PB2 PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4
+XMB2P  PB2 PB1 VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=5
 + ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMB3N  PB  PB2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8
 + ad=5.8 as=5.8 pd=40.58 ps=40.58

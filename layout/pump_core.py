@@ -20,12 +20,12 @@ MLA2N         = (0.42, 0.15, 1)   # weak: the latch powers up with A down
 MLB2N         = (2.0,  0.15, 1)   # side B's strong twin of MLA2N
 MLA1P         = (2.6,  0.15, 1)
 MLA2P         = (2.6,  0.15, 1)
-MA1N          = (2.0,  0.15, 2)
-MA1M          = (2.0,  0.15, 2)
+MA1N          = (2.0,  0.15, 4)
+MA1M          = (2.0,  0.15, 4)
 MA1P          = (2.6,  0.15, 1)
 MA1Q          = (2.6,  0.15, 1)
 MA2N          = (2.0,  0.15, 2)
-MA2P          = (4.0,  0.15, 4)
+MA2P          = (4.0,  0.15, 5)
 MA3N          = (2.5,  0.15, 8)
 MA3P          = (3.0,  0.15, 8)
 MGA1N         = (0.84, 0.15, 1)
@@ -52,7 +52,7 @@ PH_PUMP_Y     = 12.55    # PH2 above, PH1 below
 PH_WIDTH      = 0.5
 CROSS_Y       = (13.35, 14.05)  # met3 tracks of the latch and plate cross wires
 CAP_Y         = 26.0     # bottom plates start here
-PUMP_CHAIN_X  = 24.4     # plate driver from the stage's left edge
+PUMP_CHAIN_X  = 21.4     # plate driver from the stage's left edge
 BOOST_CHAIN_X = 2.9      # boost chain from the boost plate's left edge
 STRAP_WIDTH   = 1.0      # met4 from a top plate, and between stages
 
@@ -173,14 +173,15 @@ def plate_driver(cell, x, phase_y, pull_down):
 
     # series node in li under the NMOS, where the VSS straps pass over it
     bottom = low - MA1N[0]
-    for strip in (da_n.columns[0], da_n.columns[2], other_n.columns[1]):
+    series = list(da_n.columns[0::2]) + list(other_n.columns[1::2])
+    for strip in series:
         rect(cell, "li", strip - 0.085, bottom - 0.45, strip + 0.085, bottom)
-    rect(cell, "li", da_n.columns[0] - 0.085, bottom - 0.45, other_n.columns[1] + 0.085,
-         bottom - 0.28)
+    rect(cell, "li", min(series) - 0.085, bottom - 0.45, max(series) + 0.085, bottom - 0.28)
 
     # NAND output: middle NMOS strip up to the PMOS pair, down to the row line
     inverter_x = other_x + max(other_n.span, other_p.span) + LV_PITCH_GAP
-    riser(cell, da_n.columns[1], low, high + BAR)
+    for strip in da_n.columns[1::2]:
+        riser(cell, strip, low, high + BAR)
     bar(cell, da_p.columns[1], other_p.columns[0], high)
     riser(cell, other_p.columns[0], ROW_Y - 0.15, high + BAR)
     rect(cell, "met1", other_p.columns[0] - 0.115, ROW_Y - 0.15, inverter_x - GATE_PAD,

@@ -8,19 +8,23 @@ regulates by skipping clock cycles.
 
 Four pump stages in series lift VDD to VOUT. Each stage precharges its two pump nodes through
 5 V NMOS switches whose gates a small boost-clock generator swings between VIN and VIN + VDD, and
-transfers charge out through a cross-coupled 5 V PMOS pair. A local inverter drives the bottom
-plate of each 2.39 pF MIM pump capacitor full-swing, and each node between stages holds a 2 pF MIM
+transfers charge out through a cross-coupled 5 V PMOS pair. Each 2.39 pF MIM pump capacitor's bottom
+plate is driven full-swing by a local driver, and each node between stages holds a 2 pF MIM
 reservoir. The stage follows "Design of a Low-Area DC-DC Converter for 1.5 V 256 kb eFlash Memory
-IPs" (translated title), section 2 and Fig. 4. Each bottom-plate driver delays its cap's rising
-edge by a weak NMOS, so the other cap falls soon after this one rises. That shortens the time a
-risen pump node stands over the transfer PMOS's n-well, where its p+ junction drives the
-parasitic PNP into the substrate.
+IPs" (translated title), section 2 and Fig. 4. In each stage a set-reset latch of two NOR gates
+takes the plate commands from the phase edges, and each plate falls only through a NAND that
+waits for the other plate to rise. The rising plate therefore always leads, and the window in
+which a risen pump node stands over the transfer PMOS's n-well (where its p+ junction drives the
+parasitic PNP into the substrate) is set by one NAND and two inverters, 0.10 to 0.27 ns over the
+corners. The 5 V NMOS sit in a deep n-well tied to the stage's input, so a pump node pulled below
+its input draws its NPN current from that input, and the transfer PMOS have an n-well of their
+own on the stage's output.
 
 The four phases come from a clock generator built from standard-Vt transistors, whose delays are
 RC stages of res_high_po and MIM read by low-Vt detectors, so they hold from ss_cold to ff_cold.
-In each half cycle the rising side's precharge turns off, its cap goes up, the other cap goes
-down about 1.1 to 1.6 ns later, and that side's precharge turns on 5.5 to 5.9 ns after its cap
-edge. Until then the transfer PMOS has its gate below VIN, which is where most of the charge
+In each half cycle the rising side's precharge turns off, and on the next cap phase edge its cap
+goes up and the other cap follows it down. The falling side's precharge turns on 5.5 to 5.9 ns
+after that edge. Until then the transfer PMOS has its gate below VIN, which is where most of the charge
 moves at ss_cold.
 
 A res_high_po divider feeds VOUT/5 to a StrongARM comparator, which compares it with the 1.0 V

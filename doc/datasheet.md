@@ -10,11 +10,14 @@ trip point at that clock edge.
 
 Four pump stages in series lift VDD to VOUT. Each stage precharges its two pump nodes through
 5 V NMOS switches whose gates a boost-clock generator swings between VIN and VIN + VDD, and
-transfers charge out through a cross-coupled 5 V PMOS pair. A local inverter drives the bottom
+transfers charge out through a cross-coupled 5 V PMOS pair. A local driver swings the bottom
 plate of each 2.39 pF MIM pump capacitor full-swing, and each node between stages holds a 2 pF
 MIM reservoir. The stage follows "Design of a Low-Area DC-DC Converter for 1.5 V 256 kb eFlash
-Memory IPs" (translated title), section 2 and Fig. 4. Each bottom-plate driver delays its cap's
-rising edge, which shortens the time a risen pump node stands over the transfer PMOS's n-well.
+Memory IPs" (translated title), section 2 and Fig. 4. A set-reset latch in each stage takes the
+plate commands from the phase edges, and a plate falls only through a NAND that sees the other
+plate up, so the rising plate always leads and the time a risen pump node stands over the
+transfer PMOS's n-well is one NAND and two inverters. The 5 V NMOS sit in a deep n-well tied to
+the stage's input, and the transfer PMOS in an n-well of their own on its output.
 A four-phase clock generator, a
 res_high_po divider into a StrongARM comparator, a sequencer in sky130_fd_sc_hd cells, a latching
 level shifter and a 5 V discharge PMOS complete the supply.
