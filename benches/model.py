@@ -37,7 +37,8 @@ def stage_node(netlist, stage, node):
 
 
 def initial_conditions(netlist, vdd, vhold):
-    """Inner nodes near their operating point, side A precharged, side B boosted."""
+    """Inner nodes near their operating point, side A precharged, side B boosted,
+    and each plate latch in its power-up state (A down, B up)."""
     step = (vhold - vdd) / 4
     nodes = {f"xcore.v{n}": vdd + n * step for n in (1, 2, 3)}
     for stage in (1, 2, 3, 4):
@@ -46,6 +47,8 @@ def initial_conditions(netlist, vdd, vhold):
         nodes[stage_node(netlist, stage, "b")] = vin + step + 0.1
         nodes[stage_node(netlist, stage, "ga")] = vin
         nodes[stage_node(netlist, stage, "gb")] = vin
+        nodes[stage_node(netlist, stage, "da")] = vdd
+        nodes[stage_node(netlist, stage, "db")] = 0.0
     return ".ic " + "\n+ ".join(f"v({name})={value:.4f}" for name, value in nodes.items())
 
 

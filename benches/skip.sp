@@ -84,8 +84,8 @@ Cload   VOUT  0    {cload}
 * Step at skip entry
 * ----------------------------------------------------------------------------
 * The last transfer ends when the last cap-down phase (PH1 or PH2) falls.
-* The load's own droop, 10 uA into 20 pF, is taken off, so a rest that holds
-* both caps up reads near zero.
+* The load's own droop, 10 uA into 20 pF, is taken off, so a rest in which no
+* transfer PMOS conducts backward reads near zero.
 .control
 save v(vout) v(ph1) v(ph2)
 run

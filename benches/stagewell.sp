@@ -58,7 +58,7 @@ VQ3  Q3  0  pulse(0 {vdd} {t0+4.5n} {tedge} {tedge} {thalf-4.5n-tedge} {tper})
 
 * clock gate, 1 while pumping
 * RUN switches 1 ns into a cycle, where all four pulses are low, so a gated
-* cycle is whole and a rest holds both caps up with both precharges off.
+* cycle is whole and a rest leaves both precharges off.
 VRUN RUN 0  pwl(0 0
 + {tbound}             0        {tbound+tgate}         {pumped}
 + {tbound+16*tper}     {pumped} {tbound+16*tper+tgate} 0
