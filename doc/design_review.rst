@@ -277,3 +277,92 @@ ff_cold with 1.35 V). The core's VDD current moved by -2.8 to +1.8 uA, its curre
 less than 0.5 %, and the weak NMOS's threshold spread (11.2 mV sigma) moves the delay by about
 20 ps. Rest, skip, exit, power-up and device stress were read from the netlists and not
 simulated by the reviewer; the supply, power-up and skip rows cover them in CI.
+
+
+3. Review of the plate-edge change
+==================================
+
+The window set in the stage (architecture section 9.1) changes the architecture, so it was read
+twice by reviewers who had no part in it. The first read the plan with the specification before
+the stage was built and simulated the plan's form on the schematic core (X1 to X4). The second
+read the built stage of commit 58ca56e with the specification and the plan only, and ran 16
+simulations of its own on the schematic, with the clock generator driving (Y1 to Y4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - serious
+     - A window in the stage alone does not bring bjt_loss to 5 % at ss_hot, because most of
+       stage 1's loss there does not flow in the window.
+     - Stage 1 traced first, and the tub moved to VIN (W3).
+     - ``doc/notes/pump_stage1_ss_hot.md``; row bjt_loss at ss_hot.
+   * - X2
+     - serious
+     - ss_hot, VOUT 2.0 V, each junction once: stage 1 lost 41.7 % with the tub on the stage
+       output, the NPN drawing from it.
+     - The deep n-well and its ring are tied to VIN, and the transfer PMOS sit in an n-well of
+       their own on the output.
+     - ``doc/notes/pump_stage1_ss_hot.md`` (32.4 % with the tub on the output, 5.7 % on VIN, in
+       this project's trace); row bjt_loss (4.5 % at ss_hot in the form once, extracted).
+   * - X3
+     - moderate
+     - With the plan's sizes the window was 0.18 to 0.45 ns over the corners, above the 0.3 ns
+       goal at the slow corners.
+     - The plate NAND and the second inverter were sized for the window.
+     - Rows plate_window (limit 0.5 ns) and plate_window_goal; item plate_window_goal in
+       ``signoff/pending`` (0.324 ns at ss_cold, extracted).
+   * - X4
+     - moderate
+     - A set-reset driver has no defined state before the first phase edge, so both plates
+       could come up low and let both transfer PMOS conduct backward.
+     - Unequal pull-downs in the latch set A down and B up at power-up.
+     - The second reviewer's VDD ramps (Y3, DA high at every ramp rate at ff_cold); rows
+       startup and startup_gate (power-up with enable low).
+   * - Y1
+     - serious
+     - The layout still drew the three-inverter driver and the tub on VOUT with the transfer
+       PMOS inside it, the driver-polarity fault no longer applied, and the bipolar bench took
+       each NPN's collector from the transfer PMOS's n-well (VOUT).
+     - The core was redrawn (latch, NAND, tub on VIN, transfer PMOS in their own n-well behind
+       a VSS guard), the faults were rebased, a gap-timed stage 2 was planted, and each NPN's
+       collector is now its p-well's net.
+     - ``signoff/pump_core.toml`` (DRC, LVS, faults); fault ``plate_gap_edge`` against row
+       plate_window; ``tests/test_bipolar.py``.
+   * - Y2
+     - minor
+     - ss_cold, VOUT 2.0 V: window 0.304 to 0.317 ns over four stages, and 0.305 to 0.313 ns
+       over eight mismatch samples (sigma 2 ps), above the 0.3 ns goal.
+     - The NAND's series pair went from 4 to 8 um and the second inverter's PMOS from 16 to
+       20 um: 0.274 ns on the schematic, 0.324 ns extracted.
+     - Row plate_window_goal; item plate_window_goal in ``signoff/pending``.
+   * - Y3
+     - minor
+     - The DC operating point set DA low at tt and ff_cold and high at ss_cold and ss_hot, so
+       benches started in a state that a VDD ramp never gives (every ramp gave DA high). The
+       rest between skipped cycles holds one cap up and one down, not both up as comments in
+       the skip bench, the stage-well bench and the skip_step row said.
+     - The model bench starts each latch in its power-up state, and the comments describe the
+       rest as the latches leave it.
+     - Rows skip_step (the reviewer's own run gave -7.4 mV at ff_cold), startup and
+       plate_both_low.
+   * - Y4
+     - minor
+     - ``benches/phase_loads.spice`` still loaded PH1 and PH2 with the old input inverter, 29 %
+       less gate width than the NOR inputs.
+     - The NOR inputs and the phase lines' new extracted loads are modelled.
+     - Rows of the ``gate`` and ``compclk`` benches.
+
+The second reviewer found the order held in every case it ran: both plates never stood below
+VDD/2 together at the four corners, over 16 mismatch samples, or with either phase first after
+a VDD ramp (100 us, 1 us, 10 ns at ff_cold), except for 1.8 ns during the 10 ns ramp, before
+any phase runs. A plate that is up dipped to 1.205 V at worst (ss_cold, 1.35 V), above the
+NAND's trip. At VOUT 5.0 V and ss_cold the resting up node stood at most 0.11 V over its well.
+At tt and 5.0 V the new stage gave 80.61 uA against 80.90 uA for the old one. Power-up at
+ss_cold and the supply rows were not run by the reviewer, and CI covers the supply rows.

@@ -15,7 +15,7 @@ IPs" (translated title), section 2 and Fig. 4. In each stage a set-reset latch o
 takes the plate commands from the phase edges, and each plate falls only through a NAND that
 waits for the other plate to rise. The rising plate therefore always leads, and the window in
 which a risen pump node stands over the transfer PMOS's n-well (where its p+ junction drives the
-parasitic PNP into the substrate) is set by one NAND and two inverters, 0.10 to 0.27 ns over the
+parasitic PNP into the substrate) is set by one NAND and two inverters, 0.13 to 0.32 ns over the
 corners. The 5 V NMOS sit in a deep n-well tied to the stage's input, so a pump node pulled below
 its input draws its NPN current from that input, and the transfer PMOS have an n-well of their
 own on the stage's output.

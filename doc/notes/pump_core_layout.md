@@ -106,28 +106,30 @@ stages are 84.8 um apart.
 ## 3. Extracted figures
 
 The figures below come from `signoff run signoff/pump_core.toml -j 3` on
-commit cbc1a34, which ended SIGNOFF PASS. The area is the LVS figure, and the
-capacitances are read from the netlist that its pex check writes
-(`build/signoff/pump_core/netlists/pump_core.spice`, Magic, capacitance only).
+commit 2c099b8 (the plate NAND widened to 8 um in four fingers), which ended
+SIGNOFF PASS. The area is the LVS figure, and the capacitances are read from
+the netlist that `signoff extract signoff/pump_core.toml pump_core` writes
+from the same layout (`build/extracted/pump_core.spice`, Magic, capacitance
+only).
 
 | Figure | Value |
 |---|---|
 | Core area | 36,098 um2 |
-| Wiring capacitance, whole core | 3,163 fF |
-| Top plate of one pump cap to all other nets except its own bottom plate | 27.5 fF, 1.15 % of 2.39 pF (budget 8 %) |
-| Bottom plate of one pump cap to all other nets except its own top plate | 39.5 fF, 1.65 % of 2.39 pF (budget 3 %) |
+| Wiring capacitance, whole core | 3,208 fF |
+| Top plate of one pump cap to all other nets except its own bottom plate | 28.2 fF, 1.18 % of 2.39 pF (budget 8 %) |
+| Bottom plate of one pump cap to all other nets except its own top plate | 39.7 fF, 1.66 % of 2.39 pF (budget 3 %) |
 | Between the plates of one pump cap, beside the MIM device | 102.3 fF |
 | Boost cap top plate (GA), all its wiring | 36.6 fF |
-| Latch nodes DA and DB | 10.1 and 10.5 fF |
-| Each of V1, V2, V3 | 191.4 fF |
-| PH0 and PH3 | 55.0 fF each |
-| PH1 and PH2 | 61.9 fF each |
+| Latch nodes DA and DB | 12.6 and 13.0 fF |
+| Each of V1, V2, V3 | 192.1 fF |
+| PH0 and PH3 | 54.9 fF each |
+| PH1 and PH2 | 63.1 fF each |
 
 The eight half stages agree within 0.3 fF on every plate. The 102.3 fF between
 the plates is Magic's overlap and fringe of met4 and capm over the met3 plate.
 It is in parallel with the pump cap, so it adds to the pumped charge and is
 counted in neither budget. Counted against the top plate anyway, the top plate
-would stand at 5.4 %. PH1 and PH2 carry 6.9 fF more than PH0 and PH3, mostly
+would stand at 5.4 %. PH1 and PH2 carry 8.2 fF more than PH0 and PH3, mostly
 their coupling to the latch nodes (1.7 fF a stage) and to the VSS rail, which
 they run nearer.
 
@@ -135,16 +137,16 @@ The core bench (`benches/core.sp`, ideal phases through kit buffers) on the
 extracted core gave the currents below into VOUT held at 5.0 V, in the same
 run.
 
-| Corner | iout_ua | ivdd_ua |
-|---|---|---|
-| tt | 82.78 | 546.2 |
-| ss_cold | 37.40 | 308.5 |
-| ss_hot | 48.60 | 366.8 |
-| ff_cold | 121.32 | 754.8 |
+| Corner | iout_ua |
+|---|---|
+| tt | 82.69 |
+| ss_cold | 37.27 |
+| ss_hot | 48.62 |
+| ff_cold | 121.20 |
 
 The row core_current (at least 20 uA at 5.0 V) is met at every corner, worst
-37.40 uA at ss_cold. Both planted faults were caught in the same run:
-driver_polarity by core_current (-15.25 to -0.02 uA over the corners) and
+37.27 uA at ss_cold. Both planted faults were caught in the same run:
+driver_polarity by core_current (-15.19 to -0.02 uA over the corners) and
 phase_drop_via by lvs. The checks took the times below.
 
 | Check | Time (s) |
@@ -152,8 +154,8 @@ phase_drop_via by lvs. The checks took the times below.
 | drc (KLayout deck and Magic full rules) | 7 |
 | lvs (Magic and netgen) | 3 |
 | pex | 3 |
-| spec (core bench, four corners, three at once) | 94 |
-| faults (both) | 144 |
+| spec (core bench, four corners, three at once) | 90 |
+| faults (both) | 160 |
 
 Not run here: mismatch, antenna and density rules (signoff leaves them out for
 this cell).

@@ -101,14 +101,56 @@ gave a rise of 2.144 us without and 2.445 us with the bipolars at ss_cold and
 1.35 V (2.157 and 2.676 us before), and the W 0.42 um, L 0.3 um variant gave
 2.111 and 2.295 us. That variant was not taken because of the overlap above.
 
+Attempt 4, the window set in the stage and the tub on VIN (adopted). Each
+side's plate driver became a set-reset latch of two NOR gates, set by the
+phase edge that tells the other plate to fall (PH2 rising: A up, B down; PH1
+rising: B up, A down), feeding a NAND with the other plate and two inverters.
+A plate falls only after the other has risen past the NAND's trip, so the
+order holds by construction and the window is one NAND and two inverters,
+which track the corners. The latch's unequal pull-downs set A down and B up
+at power-up. Stage 1's loss at ss_hot had a cause of its own, the NPN into a
+tub on the stage output (`pump_stage1_ss_hot.md`), so the tub was tied to
+VIN and the transfer PMOS moved into an n-well of their own on the output.
+The bipolar bench on the extracted core (`signoff sim signoff/gwabs.toml
+bipolar --corner C`, layout of commit 35c0463) gave the losses below at
+VOUT 2.0 V, against 15.8 to 24.5 % before.
+
+| Corner | Form kept (%) | Form once (%) | Window at the plates (ns) |
+|---|---|---|---|
+| ss_cold | 2.66 | 0.08 | 0.315 to 0.324 |
+| ss_hot  | 7.70 | 4.48 | 0.264 to 0.275 |
+| tt      | 6.02 | 3.48 | 0.175 to 0.190 |
+| ff_cold | 4.95 | -0.37 | 0.129 to 0.135 |
+
+The windows come from `signoff sim signoff/gwabs.toml plates --corner C` on
+the same extracted core. Both plates never stood below VDD/2 together. What
+is left at ss_hot flows while a node transfers. On the schematic core at
+ss_hot (form kept, tub on VIN), stage 1's PNP current peaks at 250 uA about
+0.2 ns after the other plate has fallen, with the node 0.70 V over its
+n-well and the transfer PMOS at about 0.4 V of overdrive, and it stays above
+100 uA for 0.4 ns more. That is the drain-source drop of W4, which no window
+removes, so bjt_loss stays in `signoff/pending` with its best figure, 7.7 %
+at ss_hot.
+
+The window's goal is at most 0.3 ns. The sizes were tried on the schematic
+core with `plates` at ss_cold, where the window is longest.
+
+| Try | Change | Window at ss_cold (ns) |
+|---|---|---|
+| 1 | NAND series pair 4 um, second inverter's PMOS 16 um (commit 58ca56e) | 0.312 |
+| 2 | as 1, last inverter's NMOS 28 um | 0.317 |
+| 3 | NAND series pair 8 um in four fingers, second inverter's PMOS 20 um in five (adopted) | 0.274 |
+
+A wider last NMOS loads the second inverter more than it speeds the fall.
+On the extracted core try 3 gives 0.324 ns at ss_cold and meets the goal at
+the other three corners. The wires from each plate to the other half's NAND
+add the difference. The goal stays in `signoff/pending` with this figure.
+
 ## 4. Standing
 
-The stage keeps its well on the stage output and its cross-coupled transfer
-pair, with the cap-up edge delayed. The row bjt_loss is still missed at
-ff_cold and tt and stands in `signoff/pending` with its best figure. The p+
-junctions still stand more than 0.4 V forward in the rise, at rest and on exit
-(`stage_wells.md` and the supply runs' junction record), and that too stands in
-`signoff/pending`. None of the attempts raised the core current without the
-bipolars by more than 3.5 % at 2.0 V, against the roughly 8 % that a rise of
-2.0 us needs, so the rise goal of 2.0 us is not reached. The best rise at
-ss_cold and 1.35 V is 2.144 us without the bipolars (`make bipolar`).
+The stage keeps its cross-coupled transfer pair, with the window set in the
+stage by the plate latch and its NAND and the tub on VIN. The row bjt_loss
+is met at ss_cold and ff_cold and missed at ss_hot and tt, where it stands
+in `signoff/pending` with its best figure. The p+ junctions still stand
+more than 0.4 V forward while a node transfers (W4), and that too stands in
+`signoff/pending`. The rise with the bipolars is in `bipolar.md`.
