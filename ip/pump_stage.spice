@@ -122,6 +122,13 @@ XMNA   A   GA  VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
 XMNB   B   GB  VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
 + ad=3 as=3 pd=11.2 ps=11.2
 
+* start-up diode, in the tub
+* Holds VOUT within about a diode drop of VIN. With the tub on VIN nothing
+* else does, and a stage output that sags below its input at the start lets
+* the p+ junctions clamp the pump nodes before they reach VIN.
+XMS    VOUT VIN VIN VIN sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
++ ad=3 as=3 pd=11.2 ps=11.2                            $ off once VOUT is above VIN
+
 XMPA   VOUT B  A   VOUT sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=5
 + ad=30 as=30 pd=101.2 ps=101.2                        $ optimum of drive against top-plate load
 XMPB   VOUT A  B   VOUT sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=5
