@@ -33,6 +33,7 @@ MGA1P         = (1.68, 0.15, 1)
 MGA2N         = (2.0,  0.15, 2)
 MGA2P         = (5.0,  0.15, 2)
 MNA           = (5.0,  0.5,  1)
+MS            = (5.0,  0.5,  1)
 MRA           = (1.0,  0.5,  1)
 MPA           = (10.0, 0.5,  5)
 
@@ -56,22 +57,23 @@ PUMP_CHAIN_X  = 21.4     # plate driver from the stage's left edge
 BOOST_CHAIN_X = 2.9      # boost chain from the boost plate's left edge
 STRAP_WIDTH   = 1.0      # met4 from a top plate, and between stages
 
-DNW_X, DNW_Y  = 4.8, 9.0       # deep n-well half sizes
-HOLE_X, HOLE_Y = 3.6, 7.8      # p-well opening in the n-well
-PTAP_X, PTAP_Y = 3.1, 7.3      # VIN tap ring
-HVI_X, HVI_Y  = 18.7, 10.4     # hvi half sizes, over the tub and both PMOS wells
-MNA_AT        = (-1.9, 0.5)    # diffusion corners
-MRA_AT        = (0.82, 0.6)
-MPA_AT        = (-15.0, -5.0)
-MPA_RING      = (-16.5, -7.31, -9.76, 7.31)   # VOUT n-tap ring round MPA
+DNW_X, DNW_Y  = 5.7, 9.0       # deep n-well half sizes
+HOLE_X, HOLE_Y = 4.5, 7.8      # p-well opening in the n-well
+PTAP_X, PTAP_Y = 4.0, 7.3      # VIN tap ring
+HVI_X, HVI_Y  = 19.6, 10.4     # hvi half sizes, over the tub and both PMOS wells
+MNA_AT        = (-2.8, 0.5)    # diffusion corners
+MRA_AT        = (1.72, 0.6)
+MS_AT         = (-0.54, -2.5)  # start-up diode, across the centre line
+MPA_AT        = (-15.9, -5.0)
+MPA_RING      = (-17.4, -7.31, -10.66, 7.31)   # VOUT n-tap ring round MPA
 WELL_MARGIN   = 0.4      # n-well beyond the VOUT ring
 GUARD_GAP     = 0.8      # VOUT ring to the VSS guard ring
-GUARD_TIES    = (-16.0, -11.0)  # guard ring up to the VSS rail
+GUARD_TIES    = (-16.9, -11.9)  # guard ring up to the VSS rail
 A_BAR_Y       = 6.2      # MPA source to MNA drain
-A_X           = -13.275  # pump node landing, on MPA's middle source strip
-GA_AT         = (1.755, 4.5)   # boost node landing
+A_X           = -14.175  # pump node landing, on MPA's middle source strip
+GA_AT         = (2.655, 4.5)   # boost node landing
 GB_WIRE_Y     = -2.55    # MRA gate to the other side's boost node
-VIN_X, VIN_Y  = -2.4, 1.8      # VIN drop into the tub
+VIN_X, VIN_Y  = -3.3, 1.8      # VIN drop into the tub
 LEFT_MARGIN   = 4.0      # supply straps left of stage 1
 
 
@@ -322,8 +324,14 @@ def draw_stage(lib, side_a, side_b):
     tap_ring(cell, "p", -PTAP_X, -PTAP_Y, PTAP_X, PTAP_Y)
     rect(cell, "hvi", -HVI_X, -HVI_Y, HVI_X, HVI_Y)
 
-    # VIN: centre bar over both rings, strap in from the left edge
-    rect(cell, "met1", -DNW_X + 0.06, -0.15, DNW_X - 0.06, 0.15)
+    # start-up diode, gate tied to its source in li
+    startup = Device(cell, "nhv", *MS_AT, *MS, gate_up=True)
+    source, drain = startup.columns
+    rect(cell, "li", source - 0.085, MS_AT[1] + MS[0], source + 0.085, startup.gate[1])
+
+    # VIN: centre bar over both rings, broken at the diode's drain, strap in from the left edge
+    rect(cell, "met1", -DNW_X + 0.06, -0.15, source + 0.115, 0.15)
+    rect(cell, "met1", drain + 0.45, -0.15, DNW_X - 0.06, 0.15)
     for x in (-DNW_X + 0.205, -PTAP_X + 0.205, PTAP_X - 0.205, DNW_X - 0.205):
         tie(cell, x, 0)
     rect(cell, "met1", VIN_X - 0.15, 0, VIN_X + 0.15, VIN_Y)
@@ -331,9 +339,10 @@ def draw_stage(lib, side_a, side_b):
     rect(cell, "met4", -edge, VIN_Y - STRAP_WIDTH / 2, VIN_X + 0.25, VIN_Y + STRAP_WIDTH / 2)
     rect(cell, "met4", -edge, -STRAP_WIDTH / 2, -edge + STRAP_WIDTH, VIN_Y + STRAP_WIDTH / 2)
 
-    # VOUT: over both PMOS rings out to the right edge
+    # VOUT: over both PMOS rings and the diode's drain out to the right edge
     ring_x = MPA_RING[0] + 0.205
     rect(cell, "met4", ring_x - 0.25, -STRAP_WIDTH / 2, edge, STRAP_WIDTH / 2)
+    via(cell, drain - 0.25, -0.25, drain + 0.25, 0.25, "met1", "met4")
     return cell
 
 
