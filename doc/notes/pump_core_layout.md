@@ -11,7 +11,8 @@ stage centre. The two half cells come from one function and differ only in the
 latch pull-down driven by the other side's latch node (XMLA2N of 0.42 um on
 side A, XMLB2N of 2.0 um on side B). That NMOS hangs from the row line, so only
 its lower edge moves, and every other device and wire of side A has a twin of
-equal length on side B.
+equal length on side B. The start-up diode (XMS) is drawn once a stage, in the
+stage cell at the stage centre, and is the only device without a twin.
 
 From the stage centre outwards each half holds the following bands.
 
@@ -52,7 +53,8 @@ of V1, V2 and V3 stand between stages in the capacitor bands, with their top
 plates tied by a met4 strap to the stage chain. The chain runs on met4 along
 the centre line between stages. In a stage, VIN comes in 1.8 um above the
 centre line to the tub, and VOUT leaves on the centre line, which passes over
-both transfer PMOS wells and lands on each of their VOUT rings.
+both transfer PMOS wells and lands on each of their VOUT rings and, at the
+stage centre, on the start-up diode's drain.
 
 The ports are labelled in the top cell as listed below.
 
@@ -71,17 +73,22 @@ Each of the four cross wires of a stage crosses all four phase lines.
 
 ## 2. Wells and guard rings
 
-Each stage has one deep n-well of 9.6 by 18.0 um at its centre. An n-well
-covers it and reaches 0.4 um beyond it, with an opening of 7.2 by 15.6 um that
-holds the four 5 V NMOS (MNA, MRA and their twins) in an isolated p-well. The
-opening lies 1.2 um inside the deep n-well edge. The n-well ring, the deep
-n-well and the p-well are all on the stage's VIN, joined by one met1 bar across
-both tap rings on the centre line.
+Each stage has one deep n-well of 11.4 by 18.0 um at its centre. An n-well
+covers it and reaches 0.4 um beyond it, with an opening of 9.0 by 15.6 um that
+holds the five 5 V NMOS in an isolated p-well. MNA and MRA stand in the upper
+half and their twins in the lower half. The start-up diode XMS stands between
+them at the stage centre, its 5 um channel across the centre line, 1.18 um of
+diffusion from each neighbour. The opening lies 1.2 um inside the deep n-well
+edge. The n-well ring, the deep n-well and the p-well are all on the stage's
+VIN, joined on the centre line by a met1 bar across both tap rings on each
+side of the diode. The bar is broken at the diode's drain, which rises on a
+via stack into the met4 VOUT chain overhead. The diode's gate is tied to its
+source strip in li, and that strip ends the left bar.
 
 Each transfer PMOS sits in an n-well of its own on VOUT, 7.54 by 15.42 um,
 MPA to the left of the tub and MPB, turned with side B, to the right. A p+ ring
 on VSS stands between each PMOS well and the tub and is strapped on met1 to
-the VSS rail of its half at two places. One hvi rectangle of 37.4 by 20.8 um
+the VSS rail of its half at two places. One hvi rectangle of 39.2 by 20.8 um
 covers the tub, both PMOS wells and both guard rings.
 
 The wells and their taps are listed below.
@@ -101,13 +108,13 @@ whatever its net, and the KLayout deck has no such rule. The guard ring lies
 0.8 um from the n+ VOUT ring (0.76 um needed) and 0.4 um from the PMOS n-well
 (0.13 um needed). In the tub the n+ and p+ rings are 1.29 um apart. The driver
 n-wells lie 9.2 um from the deep n-wells, and deep n-wells of neighbouring
-stages are 84.8 um apart.
+stages are 83.0 um apart.
 
 ## 3. Extracted figures
 
 The figures below come from `signoff run signoff/pump_core.toml -j 3` on
-commit 2c099b8 (the plate NAND widened to 8 um in four fingers), which ended
-SIGNOFF PASS. The area is the LVS figure, and the capacitances are read from
+commit 1207053 (the start-up diode drawn in each tub), which ended SIGNOFF
+PASS. The area is the LVS figure, and the capacitances are read from
 the netlist that `signoff extract signoff/pump_core.toml pump_core` writes
 from the same layout (`build/extracted/pump_core.spice`, Magic, capacitance
 only).
@@ -115,23 +122,25 @@ only).
 | Figure | Value |
 |---|---|
 | Core area | 36,098 um2 |
-| Wiring capacitance, whole core | 3,208 fF |
-| Top plate of one pump cap to all other nets except its own bottom plate | 28.2 fF, 1.18 % of 2.39 pF (budget 8 %) |
-| Bottom plate of one pump cap to all other nets except its own top plate | 39.7 fF, 1.66 % of 2.39 pF (budget 3 %) |
+| Wiring capacitance, whole core | 3,228 fF |
+| Top plate of one pump cap to all other nets except its own bottom plate | 27.9 fF, 1.17 % of 2.39 pF (budget 8 %) |
+| Bottom plate of one pump cap to all other nets except its own top plate | 40.0 fF, 1.67 % of 2.39 pF (budget 3 %) |
 | Between the plates of one pump cap, beside the MIM device | 102.3 fF |
-| Boost cap top plate (GA), all its wiring | 36.6 fF |
-| Latch nodes DA and DB | 12.6 and 13.0 fF |
-| Each of V1, V2, V3 | 192.1 fF |
+| Boost cap top plate (GA), all its wiring | 36.8 fF |
+| Latch nodes DA and DB | 11.9 and 12.3 fF |
+| Each of V1, V2, V3 | 199.7 fF |
 | PH0 and PH3 | 54.9 fF each |
-| PH1 and PH2 | 63.1 fF each |
+| PH1 and PH2 | 63.0 fF each |
 
 The eight half stages agree within 0.3 fF on every plate. The 102.3 fF between
 the plates is Magic's overlap and fringe of met4 and capm over the met3 plate.
 It is in parallel with the pump cap, so it adds to the pumped charge and is
 counted in neither budget. Counted against the top plate anyway, the top plate
-would stand at 5.4 %. PH1 and PH2 carry 8.2 fF more than PH0 and PH3, mostly
-their coupling to the latch nodes (1.7 fF a stage) and to the VSS rail, which
-they run nearer.
+would stand at 5.4 %. PH1 and PH2 carry 8.1 fF more than PH0 and PH3, mostly
+their coupling to the latch nodes (2.3 fF a stage against 0.2 fF) and to the
+VSS rail, which they run nearer. V1, V2 and V3 each carry 7.6 fF more than
+on commit af4ccff, extracted the same way, which has neither the diode nor the
+wider tub. Half of that is to VSS.
 
 The core bench (`benches/core.sp`, ideal phases through kit buffers) on the
 extracted core gave the currents below into VOUT held at 5.0 V, in the same
@@ -140,22 +149,23 @@ run.
 | Corner | iout_ua |
 |---|---|
 | tt | 82.69 |
-| ss_cold | 37.27 |
+| ss_cold | 37.28 |
 | ss_hot | 48.62 |
-| ff_cold | 121.20 |
+| ff_cold | 121.24 |
 
 The row core_current (at least 20 uA at 5.0 V) is met at every corner, worst
-37.27 uA at ss_cold. Both planted faults were caught in the same run:
-driver_polarity by core_current (-15.19 to -0.02 uA over the corners) and
+37.28 uA at ss_cold. Every corner lies within 0.04 uA of the run on commit
+2c099b8, which had no diode. Both planted faults were caught in the same run:
+driver_polarity by core_current (-15.15 to -0.02 uA over the corners) and
 phase_drop_via by lvs. The checks took the times below.
 
 | Check | Time (s) |
 |---|---|
-| drc (KLayout deck and Magic full rules) | 7 |
+| drc (KLayout deck and Magic full rules) | 6 |
 | lvs (Magic and netgen) | 3 |
 | pex | 3 |
-| spec (core bench, four corners, three at once) | 90 |
-| faults (both) | 160 |
+| spec (core bench, four corners, three at once) | 92 |
+| faults (both) | 139 |
 
 Not run here: mismatch, antenna and density rules (signoff leaves them out for
 this cell).
@@ -164,7 +174,9 @@ The fault `tests/faults/plate_gap_edge.patch` turns stage 2 back to the
 gap-timed driver of three inverters a side. Its upper half takes PH1 from the
 lower pump line, so its phase drop runs down through the centre band beside
 the tub. On a copy with the patch applied, `make layout` and
-`signoff run signoff/pump_core.toml --only lvs,drc` passed (170 devices).
+`signoff run signoff/pump_core.toml --only lvs,drc` passed (174 devices). The
+patch's copy of the stage, pump_stage_gap, carries the start-up diode as well,
+because the fault concerns the plate drivers alone.
 
 ## 4. Failures met while drawing
 
