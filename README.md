@@ -18,7 +18,8 @@ which a risen pump node stands over the transfer PMOS's n-well (where its p+ jun
 parasitic PNP into the substrate) is set by one NAND and two inverters, 0.13 to 0.32 ns over the
 corners. The 5 V NMOS sit in a deep n-well tied to the stage's input, so a pump node pulled below
 its input draws its NPN current from that input, and the transfer PMOS have an n-well of their
-own on the stage's output.
+own on the stage's output. A start-up diode in the tub keeps each stage's output within a diode
+drop of its input, which the parasitic bipolars would otherwise pull down at the start.
 
 The four phases come from a clock generator built from standard-Vt transistors, whose delays are
 RC stages of res_high_po and MIM read by low-Vt detectors, so they hold from ss_cold to ff_cold.

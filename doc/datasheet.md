@@ -17,7 +17,8 @@ Memory IPs" (translated title), section 2 and Fig. 4. A set-reset latch in each 
 plate commands from the phase edges, and a plate falls only through a NAND that sees the other
 plate up, so the rising plate always leads and the time a risen pump node stands over the
 transfer PMOS's n-well is one NAND and two inverters. The 5 V NMOS sit in a deep n-well tied to
-the stage's input, and the transfer PMOS in an n-well of their own on its output.
+the stage's input, and the transfer PMOS in an n-well of their own on its output. A start-up
+diode in the tub keeps each stage's output within a diode drop of its input.
 A four-phase clock generator, a
 res_high_po divider into a StrongARM comparator, a sequencer in sky130_fd_sc_hd cells, a latching
 level shifter and a 5 V discharge PMOS complete the supply.
