@@ -310,14 +310,14 @@ simulations of its own on the schematic, with the clock generator driving (Y1 to
      - The deep n-well and its ring are tied to VIN, and the transfer PMOS sit in an n-well of
        their own on the output.
      - ``doc/notes/pump_stage1_ss_hot.md`` (32.4 % with the tub on the output, 5.7 % on VIN, in
-       this project's trace); row bjt_loss (4.5 % at ss_hot in the form once, extracted).
+       this project's trace); row bjt_loss (3.8 % at ss_hot in the form once, extracted).
    * - X3
      - moderate
      - With the plan's sizes the window was 0.18 to 0.45 ns over the corners, above the 0.3 ns
        goal at the slow corners.
      - The plate NAND and the second inverter were sized for the window.
      - Rows plate_window (limit 0.5 ns) and plate_window_goal; item plate_window_goal in
-       ``signoff/pending`` (0.324 ns at ss_cold, extracted).
+       ``signoff/pending`` (0.318 ns at ss_cold, extracted).
    * - X4
      - moderate
      - A set-reset driver has no defined state before the first phase edge, so both plates
@@ -340,7 +340,7 @@ simulations of its own on the schematic, with the clock generator driving (Y1 to
      - ss_cold, VOUT 2.0 V: window 0.304 to 0.317 ns over four stages, and 0.305 to 0.313 ns
        over eight mismatch samples (sigma 2 ps), above the 0.3 ns goal.
      - The NAND's series pair went from 4 to 8 um and the second inverter's PMOS from 16 to
-       20 um: 0.274 ns on the schematic, 0.324 ns extracted.
+       20 um: 0.274 ns on the schematic, 0.318 ns extracted.
      - Row plate_window_goal; item plate_window_goal in ``signoff/pending``.
    * - Y3
      - minor

@@ -112,6 +112,23 @@ core it gave the figures below, in `signoff sim signoff/gwabs.toml bipolar
 The row is judged at ff_cold and tt, where the loss is largest. Almost all of it is at 2.0 V, the low end of the rise.
 At 5.0 V the loss is 0.8 to 2.1 %.
 
+With the plate latch and NAND in each stage, the tub on VIN and the start-up
+diode (`pump_junctions.md`, attempt 4), the same bench on the core drawn at
+commit 1207053 gave the figures below, one corner at a time.
+
+| Corner | 2.0 V without (uA) | kept (uA) | once (uA) | 5.0 V without (uA) | kept (uA) | once (uA) | Loss kept (%) | Loss once (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt      | 136.66 | 128.38 | 132.02 |  80.15 |  79.30 |  80.35 | 6.05 |  3.40 |
+| ss_cold |  84.10 |  81.51 |  84.86 |  36.80 |  36.06 |  36.59 | 3.07 |  0.57 |
+| ss_hot  |  96.75 |  89.42 |  93.08 |  44.98 |  44.04 |  44.58 | 7.58 |  3.80 |
+| ff_cold | 184.99 | 175.96 | 185.56 | 119.51 | 118.75 | 120.84 | 4.88 | -0.31 |
+
+The form kept gives the larger loss at every corner, and the row is judged
+at ss_hot and tt, where it is largest. Hot, the p+ junction conducts at a
+lower forward bias, and what is left flows while a node transfers
+(`pump_junctions.md`). A negative loss means the bipolars, with each
+junction counted once, carry less than the MOS diodes they replace.
+
 ## 3. Supply rise and exit
 
 `make bipolar` runs the supply bench of `benches/supply.sp` at ss_cold and

@@ -112,15 +112,16 @@ at power-up. Stage 1's loss at ss_hot had a cause of its own, the NPN into a
 tub on the stage output (`pump_stage1_ss_hot.md`), so the tub was tied to
 VIN and the transfer PMOS moved into an n-well of their own on the output.
 The bipolar bench on the extracted core (`signoff sim signoff/gwabs.toml
-bipolar --corner C`, layout of commit 35c0463) gave the losses below at
-VOUT 2.0 V, against 15.8 to 24.5 % before.
+bipolar --corner C`, layout of commit 1207053, with the start-up diode of
+`pump_stage_startup.md`) gave the losses below at VOUT 2.0 V, against 15.8 to
+24.5 % before.
 
 | Corner | Form kept (%) | Form once (%) | Window at the plates (ns) |
 |---|---|---|---|
-| ss_cold | 2.66 | 0.08 | 0.315 to 0.324 |
-| ss_hot  | 7.70 | 4.48 | 0.264 to 0.275 |
-| tt      | 6.02 | 3.48 | 0.175 to 0.190 |
-| ff_cold | 4.95 | -0.37 | 0.129 to 0.135 |
+| ss_cold | 3.07 | 0.57 | 0.314 to 0.318 |
+| ss_hot  | 7.58 | 3.80 | 0.264 to 0.272 |
+| tt      | 6.05 | 3.40 | 0.173 to 0.187 |
+| ff_cold | 4.88 | -0.31 | 0.130 to 0.136 |
 
 The windows come from `signoff sim signoff/gwabs.toml plates --corner C` on
 the same extracted core. Both plates never stood below VDD/2 together. What
@@ -129,7 +130,7 @@ ss_hot (form kept, tub on VIN), stage 1's PNP current peaks at 250 uA about
 0.2 ns after the other plate has fallen, with the node 0.70 V over its
 n-well and the transfer PMOS at about 0.4 V of overdrive, and it stays above
 100 uA for 0.4 ns more. That is the drain-source drop of W4, which no window
-removes, so bjt_loss stays in `signoff/pending` with its best figure, 7.7 %
+removes, so bjt_loss stays in `signoff/pending` with its best figure, 7.6 %
 at ss_hot.
 
 The window's goal is at most 0.3 ns. The sizes were tried on the schematic
@@ -142,7 +143,7 @@ core with `plates` at ss_cold, where the window is longest.
 | 3 | NAND series pair 8 um in four fingers, second inverter's PMOS 20 um in five (adopted) | 0.274 |
 
 A wider last NMOS loads the second inverter more than it speeds the fall.
-On the extracted core try 3 gives 0.324 ns at ss_cold and meets the goal at
+On the extracted core try 3 gives 0.318 ns at ss_cold and meets the goal at
 the other three corners. The wires from each plate to the other half's NAND
 add the difference. The goal stays in `signoff/pending` with this figure.
 
