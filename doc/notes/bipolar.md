@@ -157,6 +157,60 @@ figures below.
 With the bipolars the rise now meets the specification's 2.5 us, with 0.055 us
 to spare.
 
+On the stage change that followed (plate latch and NAND in each stage, tub on
+VIN, start-up diode; core drawn at commit 1207053), `make bipolar` runs the
+supply at ss_cold and ss_hot, 1.35 V, in three runs at once a corner: as
+extracted, the form kept and the form once (`signoff sim
+signoff/bipolar/gwabs_bipolar.toml supply --corner ss_cold,ss_hot -j 1`, 55
+minutes for both corners). The clock generator and the sequencer are
+schematics in this run, the other blocks extracted. The figures below come
+from the run of commit dfac691 on 2026-12-24.
+
+| Corner | Figure | Without bipolars | Kept | Once | Limit |
+|---|---|---|---|---|---|
+| ss_cold | t_rise_us | 2.188 | 2.314 | 2.191 | at most 2.5 |
+| ss_cold | exit_dv_v | 0.0123 | 0.0125 | 0.0122 | at most 0.2 |
+| ss_cold | ipnp_ua | | 0.0031 | 0.0013 | |
+| ss_hot | t_rise_us | 1.749 | 2.006 | 1.857 | at most 2.5 |
+| ss_hot | exit_dv_v | 0.0102 | 0.0104 | 0.0105 | at most 0.2 |
+| ss_hot | ipnp_ua | | 0.0003 | 0.00002 | |
+
+Every rise meets the specification's 2.5 us. The form kept is the slower at
+both corners, and the bipolars add 0.126 us at ss_cold and 0.257 us at ss_hot.
+The rise goal of 2.2 us is met at ss_hot in both forms and at ss_cold in the
+form once, and missed by 0.114 us at ss_cold in the form kept; the margin goal
+of 2.0 us is missed at ss_cold in every form, the bipolars' or not. The
+exit error moves by under 0.3 mV.
+
+ipnp_ua is the mean current of all PNP collectors over the regulation
+window, the substrate current (3.1 nA at ss_cold and 0.3 nA at ss_hot, form
+kept). Per well, at ss_cold in the form kept, stage 1 to 3's wells (V1, V2,
+V3) carry 1.21, 1.60 and 0.87 nA, and the output stage's well (VOUT) -0.61
+nA. Each well's figure is under 2 nA, and those of V3 and VOUT change sign
+between the mismatch samples below, so only the sum is a figure to design
+with. The core delivers less a cycle at ss_cold (36.8 against
+45.0 uA at VOUT 5.0 V, section 2), so it pumps more of the cycles in
+regulation there; that is the likely reason why the colder figure is the
+larger, and the count of pumped cycles was not read. Before the
+start-up diode (`pump_stage_startup.md`) the form kept never reached 4.9 V
+at ss_cold.
+
+Three fixed-seed mismatch samples of the whole supply at ss_cold and 1.35 V
+followed in the form kept, the slower at ss_cold in the runs above
+(`signoff sim signoff/bipolar/gwabs_bipolar.toml mismatch --corner ss_cold
+--samples 3 -j 3 -D form=kept`, 27 minutes), on the same commit.
+
+| Sample | t_rise_us | exit_dv_v | ipnp_ua |
+|---|---|---|---|
+| 1 | 2.325 | 0.0125 | 0.0021 |
+| 2 | 2.325 | 0.0124 | 0.0016 |
+| 3 | 2.342 | 0.0127 | 0.0033 |
+
+Every sample meets the 2.5 us limit, with 0.158 us to spare at the slowest.
+The samples miss the 2.2 us goal like the nominal run in the form kept (item
+rise_goal in `signoff/pending`). The substrate current stays within 1.6 to
+3.3 nA.
+
 ## 4. Limits of the bench
 
 The bench needs the extracted core. The schematic core is built of stage
