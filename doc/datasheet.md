@@ -287,16 +287,33 @@ read beyond its run.
 - The parasitic bipolars of review T5 and U1. Each n+ pump-node diffusion in a stage's p-well is
   the emitter of a vertical NPN into the deep n-well, and each p+ source of a transfer PMOS the
   emitter of a PNP into the substrate. Neither the schematic nor the extraction holds them, so
-  the rows above are without them. The kit's npn_05v5 and pnp_05v5, added to the extracted core
-  by the `bipolar` bench with the clock generator driving, take 15.8 % (ss_cold) to 24.5 % (ff_cold) of the core current at
-  VOUT 2.0 V and at most about 2 % at 5.0 V (`doc/notes/bipolar.md`). The row bjt_loss (at most
-  5 %) is not met and stands in `signoff/pending`. `make bipolar` ran the whole supply at ss_cold
-  and 1.35 V with them, before the divider, comparator, level shifter and discharge switch were
-  drawn: the rise took 2.445 us against 2.144 us without, inside the 2.5 us limit,
-  and the exit error was 0.013 V in both. The p+ junctions stand up to 1.13 V forward of their
-  n-well in the rise and up to 0.92 V on exit (stage bench, `doc/notes/stage_wells.md`), and the
-  supply runs record both junction kinds per phase. The lateral PNP into the p-well is in no kit
-  model and is not simulated.
+  the rows above are without them. The `bipolar` bench adds the kit's npn_05v5 and pnp_05v5 to
+  the extracted core in two forms: with the MOS devices' own junction diodes kept beside them
+  (kept), and with each junction counted once (once). With the clock generator driving, on the
+  core drawn at commit 1207053, they take 3.1 % (ss_cold) to 7.6 % (ss_hot) of the core current
+  at VOUT 2.0 V in the form kept, and -0.3 % (ff_cold) to 3.8 % (ss_hot) in the form once, and
+  at most 2.1 % at 5.0 V (`doc/notes/bipolar.md`, section 2). The row bjt_loss (at most 5 %,
+  the larger form) is not met at ss_hot and tt and stands in `signoff/pending`.
+- The supply with the bipolars. `make bipolar` ran the whole supply at 1.35 V on commit dfac691
+  (core, comparator, divider, level shifter and discharge extracted, clock generator and
+  sequencer schematic; `doc/notes/bipolar.md`, section 3). The rise took the figures below,
+  each within the 2.5 us limit; the exit error was 0.010 to 0.013 V in every run.
+
+  | Corner | Without bipolars | Kept | Once |
+  |---|---|---|---|
+  | ss_cold | 2.188 us | 2.314 us | 2.191 us |
+  | ss_hot | 1.749 us | 2.006 us | 1.857 us |
+
+  Three fixed-seed mismatch samples at ss_cold in the form kept, the slower there, rose in
+  2.325 to 2.342 us.
+- Substrate current. The mean current of all PNP collectors into the substrate in regulation
+  (10 uA load, VOUT at 5.0 V) was 3.1 nA at ss_cold and 0.3 nA at ss_hot in the form kept, and
+  1.6 to 3.3 nA over the three mismatch samples at ss_cold (same runs). An integrator should
+  allow a few nA of hole current into the substrate under the pump in regulation; the current
+  during the rise is larger and was not averaged. The lateral PNP into the p-well is in no kit
+  model and is not simulated. The p+ junctions stand up to 1.13 V forward of their n-well in
+  the rise and up to 0.92 V on exit (stage bench, `doc/notes/stage_wells.md`), and the supply
+  runs record both junction kinds per phase.
 - Mismatch. The 30-sample mismatch run of CI covers the divider and comparator (trip point).
   Five fixed-seed mismatch samples of the whole supply at ss_cold and 1.35 V, on the extracted
   blocks, are a record outside CI (section 4, `doc/records/supply_mismatch.md`), and pump

@@ -155,3 +155,26 @@ is met at ss_cold and ff_cold and missed at ss_hot and tt, where it stands
 in `signoff/pending` with its best figure. The p+ junctions still stand
 more than 0.4 V forward while a node transfers (W4), and that too stands in
 `signoff/pending`. The rise with the bipolars is in `bipolar.md`.
+
+## 5. Rise goal with the bipolars
+
+The goal is a rise of at most 2.2 us with the bipolars at both slow corners in
+both forms, and 2.0 us as the margin goal. Each change above was judged by the
+supply runs of `make bipolar` at 1.35 V; the rise at ss_cold in the form kept
+is the slowest after each, as listed in the following table.
+
+| Try | Change | ss_cold, kept (us) | ss_hot, kept (us) | Run |
+|---|---|---|---|---|
+| 1 | none (commit 510daae) | 2.676 | not run | `make bipolar`, ss_cold only |
+| 2 | cap-up edge delayed (attempt 3 above) | 2.445 | 2.172 | `make bipolar` on f1872a2 |
+| 3 | plate latch and NAND, tub on VIN (attempt 4) | VOUT never reached 4.9 V | 3.250 | `make bipolar` on 35c0463 (`pump_stage_startup.md`) |
+| 4 | as 3, start-up diode W 5 um in each tub | 2.326 | 2.006 | the same decks, diode added to the extracted netlist |
+| 5 | as 3, start-up diode W 15 um | 2.314 | 1.948 | the same decks, diode added to the extracted netlist |
+| 6 | try 4 drawn (commit 1207053) | 2.314 | 2.006 | `make bipolar` on dfac691 (`bipolar.md`, section 3) |
+
+Try 5 gained 0.012 us at ss_cold for three times the diode, so the drawn diode
+stays at 5 um. The rise without bipolars at ss_cold is 2.188 us on the same
+run, so the 2.0 us margin goal is missed there by the pump's own drive, not by
+the bipolars, and the bipolars add 0.126 us. The 2.2 us goal is missed by
+0.114 us at ss_cold in the form kept and met in the other three runs. Both
+stay in `signoff/pending` (item rise_goal) with these figures.

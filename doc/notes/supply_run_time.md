@@ -141,3 +141,13 @@ is the power-up bench (four runs of 135 to 185 s, the whole supply for 3.6 us wi
 and EN low), the thirty trip samples (about 22 s each) and the model bench (about 120 s a
 corner). Stopping the clock while the supply is disabled would let the power-up runs, which have
 no step cap, take long steps while EN is low. Neither run was repeated on two CPUs.
+
+The clean-clone CI run of commit eafec0b (2026-12-24, eight CPUs, empty HOME, `/usr/bin/time`,
+`-j 6`) exited 0, with only bjt_loss open in `signoff/gwabs.toml`. It took 70.1 minutes of wall
+time and 23,670 s of user and system time (394.5 CPU-minutes), twice the run of cdd7aca. The
+supply runs took 1,504 to 1,773 s of ngspice analysis each (tt at 1.5 V: 61,230 time points for
+5.8 us, so the 0.1 ns step cap sets the count), against 727 to 807 s on cdd7aca, and the spec
+check took 3,706 s. Between the two runs the stage gained its plate latch, NAND and start-up
+diode and the core was redrawn, so each time point costs about twice as much; which of these,
+or the machine, sets the rise was not isolated. Neither aim is met, and the item ci_time stays
+in `signoff/pending`.
