@@ -227,7 +227,7 @@ named here without a configuration are in ``signoff/gwabs.toml``.
        with no next stage, would show the rest clean.
      - The rest is judged on the core, stage by stage, in the supply run.
      - Skip phase of the supply run's junction record, per stage
-       (``doc/notes/junction_record.md``).
+       (``doc/notes/junction_record.md``, section 4: at most 0.22 V in CI of eafec0b).
 
 
 2. Review of the stage change

@@ -125,3 +125,14 @@ junction as VOUT falls. The regulation figure grows with VDD, because the lift
 of the rising cap grows while the stage's own lift stays near 0.9 V. Every
 point stands above the aim of 0.4 V (item pplus_junction in
 `signoff/pending`).
+
+## 4. Skip phase in regulation, per stage (review W5)
+
+The clean-clone CI run of commit eafec0b (supply runs, extracted blocks) gave
+a skip phase in every one of its ten supply runs, 11 to 15 spans a run. The
+largest forward bias in the skip phase was 0.219 V for a p+ junction (ss_cold,
+1.65 V, stage 2's well V2 at 1.307 us; V1 0.191 V, V3 0.150 V, VOUT 0.050 V
+in the same run) and 0.125 V for an n+ junction (ff_cold, 1.65 V). At tt and
+1.5 V the worst of each well was under 0.09 V for both kinds. Every stage's
+nodes therefore rest below 0.4 V of forward bias between skipped cycles on the
+core, the case W5 feared for stages 1 to 3.

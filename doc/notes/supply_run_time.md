@@ -149,5 +149,5 @@ supply runs took 1,504 to 1,773 s of ngspice analysis each (tt at 1.5 V: 61,230 
 5.8 us, so the 0.1 ns step cap sets the count), against 727 to 807 s on cdd7aca, and the spec
 check took 3,706 s. Between the two runs the stage gained its plate latch, NAND and start-up
 diode and the core was redrawn, so each time point costs about twice as much; which of these,
-or the machine, sets the rise was not isolated. Neither aim is met, and the item ci_time stays
+or the machine, doubled it was not isolated. Neither aim is met, and the item ci_time stays
 in `signoff/pending`.
