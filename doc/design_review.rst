@@ -228,6 +228,12 @@ named here without a configuration are in ``signoff/gwabs.toml``.
      - The rest is judged on the core, stage by stage, in the supply run.
      - Skip phase of the supply run's junction record, per stage
        (``doc/notes/junction_record.md``, section 4: at most 0.22 V in CI of eafec0b).
+   * - Z1
+     - moderate
+     - VREF through 10 kOhm alone: trip at 3.95 V. Sequencer cells lack junction and wiring
+       capacitance.
+     - Datasheet requires 1 pF at VREF and flags the understated clocking current.
+     - Datasheet sections 3, 4, 9; no bench.
 
 
 2. Review of the stage change

@@ -37,9 +37,11 @@ level shifter and a 5 V discharge PMOS complete the supply.
 Every figure in this datasheet names the run that made it and says whether it comes from the
 model, the schematic or the extracted layout. The pump core, comparator, divider, level shifter
 and discharge switch are drawn (section 8), and every supply, trip, noise, power-up and block
-run simulates the netlists extracted from their layouts in the same run. The clock generator
-and the sequencer are schematics with junction areas (and, for the clock generator, estimated
-wire loads), and the wires between blocks are estimated at the top level. Such runs are
+run simulates the netlists extracted from their layouts in the same run. Only the clock
+generator is a schematic with junction areas and estimated wire loads, apart from its one kit
+latch (sky130_fd_sc_hd__dlxtp_1). The sequencer is simulated from the kit's cell netlists,
+which carry no junction areas and no wiring capacitance, so the current of its clocking is
+understated (section 4). The wires between blocks are estimated at the top level. Such runs are
 labelled "extracted blocks" below.
 
 ## 2. Pins
@@ -53,7 +55,7 @@ following table.
 | VSS | supply | 0 V | ground |
 | VOUT | output | 5.0 V | regulated output, returned to VDD while disabled |
 | CLK | input | VDD | 33 MHz clock, rising edge samples the comparator |
-| VREF | input | 1.0 V | reference, compared with VOUT / 5 |
+| VREF | input | 1.0 V | reference, compared with VOUT / 5; needs its capacitor at the pin (section 3) |
 | EN | input | VDD | enable, asynchronous to CLK, synchronised by two flops |
 | RST_N | input | VDD | asynchronous reset, active low, into the off state |
 | READY | output | VDD | high once VOUT is in regulation |
@@ -69,13 +71,17 @@ corners of `signoff/gwabs.limits.toml` and the ranges between them.
 | Temperature | -20 | 27 | 85 | C |
 | CLK frequency | | 33 | | MHz |
 | VREF | | 1.0 | | V |
-| VREF source impedance (tested) | | 10 kOhm with 1 pF | | |
+| VREF source resistance | | | 10 | kOhm |
+| VREF capacitance to ground at the pin | 1 | | | pF |
 | Load current (specified) | | 10 | | uA |
 | Load capacitance (specified) | | 20 | | pF |
 
 The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.35 V, -20 C), ss_hot (ss, 1.35 V, 85 C) and
 ff_cold (ff, 1.65 V, -20 C). The slow corners take resistors high and MIM capacitance low, and
 ff_cold the opposite. Supply rows also run each corner at 1.35 and 1.65 V.
+
+VREF must come through at most 10 kOhm with at least 1 pF to ground at the pin. The one source
+tested is 10 kOhm with 1 pF, which every bench uses; section 9 says why the capacitor is needed.
 
 ## 4. Electrical characteristics
 
@@ -95,7 +101,7 @@ schematic, and the logic rows the RTL and the gate netlist in Icarus.
 | Ripple, peak to peak | ripple | every corner, 1.65 V | 110 mV | 151 mV | at most 250 mV | ff_cold |
 | Largest 5 V device voltage | device_stress | rise, regulation and exit | 5.02 V | 5.10 V | at most 5.5 V | ff_cold 1.65 V |
 | VOUT - VDD, 2 us after disable | exit | every corner, 1.35 and 1.65 V | 0.005 V | 0.012 V | at most 0.2 V | ss_cold 1.35 V |
-| VDD current in regulation | supply_current | tt, 1.5 V | 109 uA | | at most 180 uA | tt |
+| VDD current in regulation | supply_current | tt, 1.5 V, sequencer cells without junction or wiring capacitance (below) | 109 uA | | at most 180 uA | tt |
 | VOUT - VDD after power-up, EN low | startup | every corner | 0.005 V | 0.013 V | at most 0.2 V | ss_cold |
 | Discharge gate after VDD settles | startup_gate | every corner, power-up | 0.05 mV | 0.13 mV | at most 0.1 V | ff_cold |
 | Trip shift over 30 mismatch samples | trip_mismatch | ss_cold, divider and comparator | -51.6 mV | 34.6 mV | within 100 mV | ss_cold |
@@ -105,6 +111,12 @@ schematic, and the logic rows the RTL and the gate netlist in Icarus.
 | VOUT peak from 1.2 V (stretch) | low_supply | tt, 1.2 V | 4.984 V | | at least 4.9 V | tt |
 | Forward bias of an n+ pump-node junction into its p-well (record) | none | supply runs, nplus_fwd_v | 0.88 V | 1.21 V | none | ff_cold 1.65 V, rise |
 | Forward bias of a p+ pump-node junction into its n-well (record) | none | supply runs, pplus_fwd_v | 0.99 V | 1.17 V | none | ff_cold 1.65 V, rise |
+
+The supply_current figure leaves out the junction and wiring capacitance of the sequencer's
+cells and of the clock generator's kit latch, so it understates the current that their clocking
+draws. In a check outside the project's benches (tt, 1.5 V, on a later commit than this CI run),
+the kit's extracted cells in their place added about 6 uA (122.3 uA against 116.1 uA with the
+cell netlists), well inside the specification's 180 uA.
 
 The project's own block rows were met at every corner they name: no runt phase (clk_runts),
 non-overlap 1.08 to 1.64 ns (clk_nonoverlap, clk_nonoverlap_max), shortest precharge pulse
@@ -128,6 +140,12 @@ while EN is low. It has no row.
 | ff_cold | 20.4 uA | | 26.2 uA |
 
 At tt and 1.2 V (the stretch row's run) it is 17.0 uA.
+
+These figures leave out the junction and wiring capacitance of the sequencer's cells and of the
+clock generator's kit latch, so they understate the current that the clocking draws. In a check
+outside the project's benches, with the kit's extracted cells in their place, the current was
+27.4 uA at tt and 1.5 V, 22.7 uA at ss_cold and 1.35 V, 23.5 uA at ss_hot and 1.35 V and
+33.4 uA at ff_cold and 1.65 V, 5 to 7 uA above the table; at tt the sequencer drew 9.5 uA of it.
 
 The pump core's own configuration, `signoff/pump_core.toml`, gives the figures in the following
 table from the same CI run, on the extracted core alone.
@@ -261,9 +279,15 @@ drawn by their scripts under `layout/`, at one scale (`make plots`).
 ## 9. Application notes
 
 Reference. VREF sets VOUT as 5 VREF plus about half a pump step. The comparator's input pair
-draws only switching charge from VREF, and the benches drive it through 10 kOhm with 1 pF to
-ground, which absorbs the kickback. A noisier or higher-impedance reference moves the trip point
-by its own error times five.
+draws no DC current from VREF, but at each decision its tail pulls the pair's sources down and
+the gate capacitance of the VREF-side input transistor kicks VREF down, while TAP, held by the
+divider's capacitors, moves far less, and the comparator integrates the difference. The
+capacitor at the pin (at least 1 pF, section 3) keeps that kick small. A reference through
+10 kOhm with no capacitor fails to regulate, with the trip point far below 5 VREF. In a check
+outside the project's benches (tt, 1.5 V, extracted divider and comparator, VOUT ramped through
+the trip at 0.1 V/us), the trip referred to VOUT was 4.998 V through 1 kOhm with 10 pF, 4.964 V
+through 10 kOhm with 1 pF, 4.703 V with 0.2 pF and 3.950 V with no capacitor. A DC error of the
+reference still moves the trip point by five times that error.
 
 Clock. CLK must be a free-running 33 MHz clock with clean edges while EN is high and for two
 cycles after EN falls, so the sequencer can stop the pump and turn on the discharge switch. The
