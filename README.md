@@ -49,8 +49,7 @@ shifter.
 ## 2. Blocks
 
 Each block is one SPICE subcircuit under `ip/`. The sequencer is SystemVerilog, synthesised by
-`make` to sky130_fd_sc_hd cells and simulated from the kit's cell netlists, which carry no
-junction areas and no wiring capacitance. The drawn blocks are
+`make` to sky130_fd_sc_hd cells and simulated from the kit's cell netlists. The drawn blocks are
 listed with their layout script and their own configuration.
 
 | Block | File | Ports | Layout | Own configuration and row |
@@ -73,8 +72,9 @@ that block alone), and in `signoff/gwabs.toml` it has its layout key, so every s
 noise, power-up and block bench simulates the netlists extracted in the same run, and a run
 without a layout fails. The drawn blocks carry no wire-load estimates. Only the clock generator
 is a schematic with junction areas and estimated wire loads, apart from its one kit latch
-(sky130_fd_sc_hd__dlxtp_1). The sequencer has neither, so the current of its clocking is
-understated (datasheet section 4). The wires between blocks are estimated in `ip/gwabs.spice`.
+(sky130_fd_sc_hd__dlxtp_1). The sequencer's cell netlists carry neither, so the current of its
+clocking is understated (datasheet section 4). The wires between blocks are estimated in
+`ip/gwabs.spice`.
 
 ## 3. Results
 

@@ -80,8 +80,8 @@ The corners are tt (1.5 V, 27 C), ss_cold (ss, 1.35 V, -20 C), ss_hot (ss, 1.35 
 ff_cold (ff, 1.65 V, -20 C). The slow corners take resistors high and MIM capacitance low, and
 ff_cold the opposite. Supply rows also run each corner at 1.35 and 1.65 V.
 
-VREF must come through at most 10 kOhm with at least 1 pF to ground at the pin. The one source
-tested is 10 kOhm with 1 pF, which every bench uses; section 9 says why the capacitor is needed.
+The one VREF source tested is 10 kOhm with 1 pF, which every bench uses; section 9 says why the
+capacitor is needed.
 
 ## 4. Electrical characteristics
 
@@ -141,11 +141,11 @@ while EN is low. It has no row.
 
 At tt and 1.2 V (the stretch row's run) it is 17.0 uA.
 
-These figures leave out the junction and wiring capacitance of the sequencer's cells and of the
-clock generator's kit latch, so they understate the current that the clocking draws. In a check
-outside the project's benches, with the kit's extracted cells in their place, the current was
-27.4 uA at tt and 1.5 V, 22.7 uA at ss_cold and 1.35 V, 23.5 uA at ss_hot and 1.35 V and
-33.4 uA at ff_cold and 1.65 V, 5 to 7 uA above the table; at tt the sequencer drew 9.5 uA of it.
+These figures leave out the same capacitance as supply_current, so they too understate the
+current that the clocking draws. The check named there, run with EN low at each corner, with the
+kit's extracted cells in place, gave 27.4 uA at tt and 1.5 V, 22.7 uA at ss_cold and 1.35 V,
+23.5 uA at ss_hot and 1.35 V and 33.4 uA at ff_cold and 1.65 V, 5 to 7 uA above the table; at
+tt the sequencer drew 9.5 uA of it.
 
 The pump core's own configuration, `signoff/pump_core.toml`, gives the figures in the following
 table from the same CI run, on the extracted core alone.
